@@ -1,0 +1,4 @@
+* evt_fill_1 schematic
+
+.subckt evt_fill_1 VDD VSS
+.ends

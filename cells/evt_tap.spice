@@ -1,0 +1,4 @@
+* evt_tap schematic
+
+.subckt evt_tap VDD VSS
+.ends

@@ -1,0 +1,52 @@
+# Template limit pairs: rule, template number, just inside, just past
+
+set template_limits {
+    tracks_below_nine     tracks            8      9
+    site_grid             site              0.96   0.50
+    first_track_reach     m2_offset         0.235  0.23
+    rail_width            rail_width        0.16   0.155
+    rail_not_wide         rail_width        0.30   0.305
+    rail_to_track         rail_width        0.32   0.33
+    pin_holds_via         pin_width         0.21   0.205
+    pin_spacing           pin_width         0.24   0.245
+    via_size              via1_size         0.19   0.195
+    via_side              via1_side         0.01   0.005
+    via_end               via1_end          0.05   0.045
+    active_abutment       active_keepout    0.105  0.10
+    poly_abutment         poly_keepout      0.09   0.085
+    metal1_abutment       metal1_keepout    0.09   0.085
+    nfet_endcap           nfet_bottom       0.27   0.265
+    pfet_endcap           poly_keepout_vdd  0.30   0.305
+    poly_to_tie           poly_keepout_vdd  0.22   0.215
+    nfet_in_nplus         nfet_top          1.31   1.315
+    pfet_in_pplus         pfet_bottom       1.93   1.925
+    nwell_to_nplus        nwell_bottom      1.62   1.615
+    nwell_over_pplus      nwell_bottom      1.62   1.625
+    nwell_over_tie        nwell_top         3.75   3.745
+    nwell_side            nwell_overhang    0.205  0.20
+    nwell_width           nwell_top         2.24   2.235
+    psd_over_pfet_bottom  psd_bottom        1.63   1.635
+    psd_over_pfet_top     psd_top           3.18   3.175
+    psd_to_nfet           psd_bottom        1.61   1.605
+    psd_to_nplus          psd_bottom        1.49   1.485
+    psd_over_pplus_top    pplus_top         3.00   3.005
+    psd_over_pplus_bottom psd_bottom        1.75   1.755
+    psd_side              psd_overhang      0.075  0.07
+    psd_gap_vdd           psd_top           3.205  3.21
+    psd_to_ntie           ntie_bottom       3.21   3.205
+    nplus_across_vss      nplus_bottom      0.105  0.10
+    pplus_to_tie_above    pplus_top         3.00   3.005
+    gate_cont_to_nplus    gate_cont_bottom  1.45   1.445
+    gate_cont_to_pplus    gate_cont_top     1.79   1.795
+    gate_pad_to_nplus     gate_cont_bottom  1.45   1.445
+    gate_pad_to_pplus     gate_cont_top     1.79   1.795
+    input_cont_bottom     gate_cont_bottom  1.60   1.605
+    input_cont_top        gate_cont_top     1.76   1.755
+    ntie_width            ntie_bottom       3.36   3.365
+    ntie_side             ntie_inset        0.03   0.025
+    ptie_to_band          ptie_psd_top      1.31   1.315
+    ptie_across_vss       ptie_bottom       0.185  0.18
+    ptie_to_gate          ptie_inset        0.225  0.22
+    tap_pitch_lu_a        tap_pitch_max     40.0   40.5
+    tap_pitch_lu_b        tap_pitch_max     40.0   40.5
+}

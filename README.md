@@ -1,0 +1,48 @@
+# Evtrak
+
+Evtrak is a dense-row pass-transistor cell library for IHP SG13G2, together with QA decks that find what the kit's one-layout-at-a-time DRC and LVS miss. The cells sit on an 8-track row template (3.36 um high, 0.48 um site `EvtSite`) that is described in `doc/template.rst`. Every layout is drawn by a Magic Tcl generator with the kit's tech file, and every view is rebuilt from source by make.
+
+The library is signed off by `signoff`, the sign-off command installed on the machine (read `signoff help`). It is configured in `signoff/evtrak.toml`, and only a last line of `SIGNOFF PASS` counts as signed off. Items that are not met or not built yet are listed in `signoff/pending`, and `SIGNOFF OPEN` means that everything that failed is on that list.
+
+## Setup and test
+
+On a fresh machine of the chip kind, run these two commands from the project's root:
+
+```
+bash .ci/setup
+make check
+```
+
+`.ci/setup` installs the Debian packages that the build uses (Tcl, tcllib, make) and checks that the machine image provides Magic, KLayout, ngspice, Netgen, `signoff`, the IHP SG13G2 PDK under `$PDK_ROOT` and the klayout Python module in `$PYTHON_EXE`. `make check` builds every cell, runs the own tests (printing `N passed, N failed`), runs `signoff run signoff/evtrak.toml` whole and prints the pending list. CI runs both through `.ci/run`.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| Magic with the kit's tech file | cell layout, GDS and LEF |
+| KLayout and the kit's DRC deck | tests of the template against the kit's rules |
+| `signoff` | sign-off: DRC, abutment, LVS, extraction, LEF, originality, rebuilt views |
+| Tcl with tcllib and tcltest | template check, generators, tests |
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `template/` | `template.tcl` (every template number), `check.tcl` (the numbers against the kit's rule values), `site_lef.tcl` and the generated `evt_site.lef` |
+| `cells/` | one Magic Tcl generator and one hand-written SPICE schematic for each cell, and the shared drawing procedures in `common.tcl` |
+| `lef/` | committed LEF abstracts, written by Magic and compared with the rebuilt ones at sign-off |
+| `signoff/` | sign-off configuration, the locked limits file and the pending list |
+| `tests/` | tcltest files, the project's own test inputs in `tests/cases/`, and deliberate test bugs in `tests/faults/` |
+| `doc/` | the row template guide and the design review table |
+
+## Make targets
+
+| Target | Action |
+|---|---|
+| `make` | draws every cell into `build/gds/` and `build/lef/`, and writes the site LEF |
+| `make test` | runs the own tests |
+| `make signoff` | runs `signoff run signoff/evtrak.toml` |
+| `make check` | own tests, then sign-off, then the pending list |
+| `make views` | copies the rebuilt LEF files over the committed ones |
+
+After a change to a generator or to the template, run `make views` and commit the LEF files, because sign-off fails when a committed view differs from the rebuilt one.
