@@ -1,0 +1,163 @@
+Design review
+=============
+
+The plan of the library was reviewed before any layout was drawn, and again by
+a second reading of the plan and the specification. Each row below is a failing
+case that the review showed, its severity, the fix or the reason for none, and
+the test or run that covers it. Rows whose part is not built yet name their row
+in ``signoff/pending``.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A PFET on the P+ band up to y = 3.00 under pSD ending at 3.18 is
+       enclosed by 0.18 at its top edge, against pSD.i (0.30).
+     - high
+     - PFET gates stay within y = 1.93 to 2.88. Other P+ Activ may reach 3.00.
+     - template check rules ``psd_over_pfet_top`` and
+       ``psd_over_pfet_bottom`` with their limit pairs; signoff ``drc`` item
+       ``evt_inv_1``. The template deck is pending
+       (``release1:deck:template``).
+   * - 2
+     - An NFET gate on N+ Activ from y = 0.11 needs its 0.18 end cap (Gat.c)
+       down to -0.07, into the flipped row's end cap across VSS.
+     - high
+     - NFET gates stay within y = 0.27 to 1.31.
+     - template check rule ``nfet_endcap``; signoff ``drc`` item
+       ``evt_inv_1`` and ``abutment`` item ``rows_3.36um``.
+   * - 3
+     - A logic cell in the flipped row above a tap puts its PFET end cap 0.03
+       from the tap's N+ tie under the VDD rail, against Gat.d (0.07).
+     - high
+     - GatPoly keeps 0.22 from the VDD edge.
+     - template check rule ``poly_to_tie``; signoff ``abutment`` item
+       ``rows_3.36um``. The routed block is pending (``evtrak:routed``).
+   * - 4
+     - P+ Activ 0.105 from a side edge fails pSD.c beside a tap or filler
+       without the pSD band, and NW.c at a row end where NWell stops.
+     - high
+     - Every cell, taps and fillers included, carries the NWell and pSD bands,
+       now 0.21 past both side edges (second review, case 3). ``evt_tap`` is
+       the end cell of every row.
+     - template check rules ``nwell_side`` and ``psd_side``; tests
+       ``generator-2.0`` and ``generator-2.1``; signoff ``drc`` on all five
+       cells, with ``evt_tap`` as tap and end cell. The block's row ends are
+       pending (``evtrak:routed``).
+   * - 5
+     - The bare nMOS node's rising output settles near 70% of VDD, so no
+       20/80 slew exists and its arcs cannot be matched.
+     - high
+     - The bare nodes are generator subcells and ring-study elements, not row
+       cells.
+     - pending (``release1:subcell:evt_nnode``, ``release1:config:stress``)
+   * - 6
+     - With kit inv_1 sizes and a 0.15/0.20 pull-up, ``evt_nsel_1`` behind six
+       pass devices never flips at sf, 1.08 V, -40 C. The slow corner (ss,
+       125 C) hides it.
+     - high
+     - Stress configuration with ss and sf at 1.08 V and -40 C, and ff at
+       1.32 V and 125 C. The pull-up and switching point are sized there.
+     - pending (``release1:bench:restore``, ``release1:config:stress``)
+   * - 7
+     - Read net by net, the restoration rule fails the correct
+       ``evt_nmux4_1`` and never checks the restored node.
+     - medium
+     - The rule works on pass networks.
+     - pending (``release1:deck:restoration``); see also second review,
+       case 1
+   * - 8
+     - Tabulating every select side state at three corners costs about 44
+       minutes on two cores, so CI reaches 85 minutes.
+     - high
+     - Side states are screened at the four table corners and only the
+       slowest is tabulated, one ngspice process per arc.
+     - pending (``evtrak:arcs``); CI wall time is logged by ``.ci/run``
+   * - 9
+     - Signoff's ``abutment`` lays at most 500 junctions outside a release,
+       against 900 ordered, flipped pairs of the 15 row cells.
+     - medium
+     - The project's abutment deck lays every pair.
+     - pending (``release1:deck:abutment``)
+   * - 10
+     - A chain of six transmission-gate nodes took 309 ps against about 135 ps
+       summed from per-cell figures.
+     - medium
+     - Only the inverter-separated ring with one pass stage is compared with
+       Liberty.
+     - pending (``release1:study:ring_oscillator``)
+   * - 11
+     - One finger reaches at most 1.04 um (N) and 0.95 um (P) in the gate
+       bands, so the kit's inv_1 PFET (1.12 um) does not fit in one finger.
+     - medium
+     - Devices wider than a band take two fingers. ``evt_inv_1`` has two PFET
+       fingers of 0.56 um and two NFET fingers of 0.37 um, in 4 sites,
+       because two fingers with the 0.105 keep-out need 1.53 um against the
+       1.44 um of 3 sites.
+     - signoff ``lvs`` item ``evt_inv_1`` (device sizes after parallel
+       merging). The kit comparison is pending (``release1:compare:kit_cells``).
+   * - 12
+     - The kit's abutment array of 84 cells is 28,224 pairs, about an hour on
+       two cores.
+     - medium
+     - The kit run is ``make kit-report``, outside CI.
+     - pending (``release1:kit:abutment``)
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - ``evt_nxor2_1`` with its pull-up removed. Its pass channels join A, !A
+       and the inner node into one network, and the inverter that makes !A
+       puts a pMOS on it, so the network is not nMOS-only and the deck passes.
+       The same happens to ``evt_nsel_1`` and ``evt_nmux4_1`` in the block,
+       through the driving inverter's output. The case holds for the rule as
+       the plan defines it.
+     - high
+     - The deck must stop a pass network at driven nets (cell data inputs and
+       nets with their own pMOS drive), treat them as sources, and judge each
+       remaining net by its own channels.
+     - pending (``release1:deck:restoration``), with pull-up-removed cases for
+       ``evt_nxor2_1`` and the block to be added with the deck
+   * - R2
+     - Select arcs hold only the slowest side state without ``when``. In
+       ``evt_nsel_1``, S falling waits for the select inverter and S rising
+       does not, so at fast_1p32V_m40C a hold path through S rising is
+       shorter than the table says.
+     - medium
+     - Separate select arcs by sense, with ``when`` tables for the fastest
+       and slowest states per output edge where they differ by more than 5%
+       and 2 ps.
+     - pending (``evtrak:arcs``), for the characteriser
+   * - R3
+     - NWell stopped at the cell edge, so a cell with P+ Activ 0.105 from the
+       edge failed NW.c alone, and an abutment deck that subtracts markers a
+       cell shows alone would hide the same error beside an nMOS-only cell.
+       Drawn with a 0.20 NWell overhang, such a cell fails NW.c in the kit's
+       DRC, and with 0.205 it does not.
+     - high
+     - NWell and pSD reach 0.21 past both side edges of every cell. Every own
+       cell must be clean alone, and the abutment deck subtracts no markers
+       for own cells.
+     - tests ``generator-2.0`` and ``generator-2.1`` (kit DRC on
+       ``tests/cases/pplus_at_edge.tcl``); template check rule
+       ``nwell_side``; signoff fault ``nwell_at_cell_edge``; abutment deck
+       pending (``release1:deck:abutment``)
