@@ -3,55 +3,50 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 namespace import cell::rect
 
-cell::generate evt_inv_1 4 {
+cell::generate evt_inv_1 3 {
+    # one finger each way, source | gate | drain
+    set source      0.535
+    set gate        0.805
+    set drain       1.045
+    set cont        0.16
+    set gate_length 0.13
 
-# two fingers each way, source | gate | drain | gate | source
-set source_left  0.535
-set gate_left    0.805
-set drain        1.045
-set gate_right   1.315
-set source_right 1.555
-set cont         0.16
-set gate_length  0.13
+    set nfet_bottom $template::nfet_bottom
+    set nfet_top    [expr {$nfet_bottom + 0.74}]
+    set pfet_bottom $template::pfet_bottom
+    set pfet_top    $template::pfet_top
 
-set nfet_bottom $template::nfet_bottom
-set nfet_top    [expr {$nfet_bottom + 0.37}]
-set pfet_top    $template::pfet_top
-set pfet_bottom [expr {$pfet_top - 0.56}]
+    # diffusion
+    set left  [expr {$source - 0.07}]
+    set right [expr {$drain + $cont + 0.07}]
+    rect ndiff $left $nfet_bottom $right $nfet_top
+    rect pdiff $left $pfet_bottom $right $pfet_top
 
-# diffusion
-rect ndiff [expr {$source_left - 0.07}] $nfet_bottom [expr {$source_right + $cont + 0.07}] $nfet_top
-rect pdiff [expr {$source_left - 0.07}] $pfet_bottom [expr {$source_right + $cont + 0.07}] $pfet_top
+    # gate, with its contact pad under pin A on track 4
+    rect poly $gate [expr {$nfet_bottom - 0.18}] [expr {$gate + $gate_length}] [expr {$pfet_top + 0.18}]
+    set input_y [cell::m1y 4]
+    rect poly 0.48 [expr {$input_y - 0.15}] [expr {$gate + $gate_length}] [expr {$input_y + 0.15}]
+    rect pc 0.55 [expr {$input_y - 0.08}] 0.71 [expr {$input_y + 0.08}]
 
-# gates, joined by a poly bar between the bands
-set poly_bottom [expr {$nfet_bottom - 0.18}]
-set poly_top    [expr {$pfet_top + 0.18}]
-foreach x [list $gate_left $gate_right] {
-    rect poly $x $poly_bottom [expr {$x + $gate_length}] $poly_top
-}
-set input_y [cell::m1y 4]
-rect poly 0.48 [expr {$input_y - 0.15}] [expr {$gate_right + $gate_length}] [expr {$input_y + 0.15}]
-rect pc 0.55 [expr {$input_y - 0.08}] 0.71 [expr {$input_y + 0.08}]
+    # two contacts in each source and drain
+    set ncont {0.38 0.72}
+    set pcont {2.29 2.63}
+    foreach x [list $source $drain] {
+        foreach y [concat $ncont $pcont] {
+            rect [expr {$y < 1.5 ? "ndc" : "pdc"}] $x $y [expr {$x + $cont}] [expr {$y + $cont}]
+        }
+    }
 
-# source and drain contacts
-set ncont 0.38
-set pcont [expr {$pfet_top - 0.36}]
-foreach x [list $source_left $drain $source_right] {
-    rect ndc $x $ncont [expr {$x + $cont}] [expr {$ncont + $cont}]
-    rect pdc $x $pcont [expr {$x + $cont}] [expr {$pcont + $cont}]
-}
+    # sources to the rails
+    set half [expr {$template::rail_width / 2.0}]
+    set ntop [expr {[lindex $ncont end] + $cont + 0.05}]
+    set pbottom [expr {[lindex $pcont 0] - 0.05}]
+    rect m1 $source $half [expr {$source + $cont}] $ntop
+    rect m1 $source $pbottom [expr {$source + $cont}] [expr {$template::height - $half}]
 
-# sources to the rails
-set half [expr {$template::rail_width / 2.0}]
-foreach x [list $source_left $source_right] {
-    rect m1 $x $half [expr {$x + $cont}] [expr {$ncont + $cont + 0.05}]
-    rect m1 $x [expr {$pcont - 0.05}] [expr {$x + $cont}] [expr {$template::height - $half}]
-}
-
-# output strap and pins
-rect m1 $drain [expr {$ncont - 0.05}] [expr {$drain + $cont}] [expr {$pcont + $cont + 0.05}]
-cell::pin A 4 0.095 0.865 input
-cell::pin Y 3 $drain 1.825 output
-
+    # output strap and pins
+    rect m1 $drain [expr {[lindex $ncont 0] - 0.05}] [expr {$drain + $cont}] [expr {[lindex $pcont end] + $cont + 0.05}]
+    cell::pin A 4 0.095 0.865 input
+    cell::pin Y 3 0.575 1.35 output
 }
 exit 0

@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan of the library was reviewed before any layout was drawn, and again by
-a second reading of the plan and the specification. Each row below is a failing
+The plan of the library was reviewed before any layout was drawn, again by a
+second reading of the plan and the specification, and once more after the
+template change that the second reading caused. Each row below is a failing
 case that the review showed, its severity, the fix or the reason for none, and
 the test or run that covers it. Rows whose part is not built yet name their row
 in ``signoff/pending``.
@@ -99,12 +100,15 @@ First review of the plan
      - One finger reaches at most 1.04 um (N) and 0.95 um (P) in the gate
        bands, so the kit's inv_1 PFET (1.12 um) does not fit in one finger.
      - medium
-     - Devices wider than a band take two fingers. ``evt_inv_1`` has two PFET
-       fingers of 0.56 um and two NFET fingers of 0.37 um, in 4 sites,
-       because two fingers with the 0.105 keep-out need 1.53 um against the
-       1.44 um of 3 sites.
-     - signoff ``lvs`` item ``evt_inv_1`` (device sizes after parallel
-       merging). The kit comparison is pending (``release1:compare:kit_cells``).
+     - Devices wider than a band take two fingers. ``evt_inv_1`` is not such
+       a device. Two PFET fingers with the 0.105 keep-out need 1.53 um against
+       the 1.44 um of 3 sites, and a 4-site cell was 18.5% larger than the
+       kit's (case V2 below), so its PFET is one finger of 0.95 um.
+     - signoff ``lvs`` item ``evt_inv_1`` (0.74 and 0.95 um). No drawn cell
+       has a device wider than a band yet, so the two-finger rule is first
+       exercised by a later cell (``release1:cell:evt_buf_1``,
+       ``release1:cell:evt_ebufn_1``) and the kit comparison
+       (``release1:compare:kit_cells``).
    * - 12
      - The kit's abutment array of 84 cells is 28,224 pairs, about an hour on
        two cores.
@@ -161,3 +165,54 @@ Second review of the plan
        ``tests/cases/pplus_at_edge.tcl``); template check rule
        ``nwell_side``; signoff fault ``nwell_at_cell_edge``; abutment deck
        pending (``release1:deck:abutment``)
+
+Review of the template change
+-----------------------------
+
+The NWell and pSD overhang, the tap ties and the first ``evt_inv_1`` (4 sites,
+two fingers each way) were read against the plan, and arrangements of the
+cells were run through the kit's DRC (extra rules on, density off): cells
+alone, side by side in every orientation, flipped rows sharing rails, row
+ends, taps in adjacent rows and an OpenROAD placement of 60 inverters. These
+showed no DRC marker apart from latch-up on tapless cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - An nMOS-only cell with n-diffusion at x = 0 gives no kit marker beside
+       ``evt_tap``, a filler or its own mirror image (the diffusions merge).
+       NW.d can never fire between template cells, because N+ stops at 1.31
+       and NWell starts at 1.62, so the kit's deck catches the fault only
+       through Act.b beside Activ closer than 0.21 to its edge.
+     - medium
+     - The abutment deck gets its own rule at each junction: Activ, GatPoly
+       or Metal1 inside the template keep-outs of a shared edge is a marker.
+       The mirrored pair of the fault cell is kept as a case.
+     - pending (``release1:deck:abutment``,
+       ``release1:fault:nmos_diffusion_at_edge``)
+   * - V2
+     - ``evt_inv_1`` in 4 sites with the kit's 0.74 and 1.12 um devices was
+       6.45 um2 (signoff figure ``evt_inv_1.area_um2``) against 5.44 um2 for
+       ``sg13g2_inv_1``, 18.5% larger.
+     - medium
+     - ``evt_inv_1`` is 3 sites (4.84 um2) with one 0.95 um PFET finger. Its
+       NFET equals the kit's, and its PFET is 85% as wide, so only its rising
+       edge is slower.
+     - signoff ``lvs`` and ``drc`` items ``evt_inv_1``; the kit comparison
+       is pending (``release1:compare:kit_cells``)
+   * - V3
+     - With rails joining two tapped segments, an unfilled gap of 2 sites
+       gives NW.b (0.54 against 0.62), which is new with the overhang. A
+       1-site gap gave NW.b and pSD.b before the change too. A 3-site gap is
+       clean.
+     - low
+     - The block flow must fill every empty site with ``evt_fill_*``.
+     - pending (``release1:block:muxrow``, ``evtrak:routed``), whose DRC of
+       the routed GDS would show a gap

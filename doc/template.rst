@@ -9,7 +9,10 @@ generators, the site LEF writer and the template check read it from there, so
 you change a number in that file and nowhere else.
 
 All coordinates are in um, in cell coordinates with the origin at the lower
-left corner of the cell boundary (the prBoundary layer, 189/4).
+left corner of the cell boundary (the prBoundary layer, 189/4). Note that the
+NWell and pSD bands reach past the side edges and the rails past the top and
+bottom edges, so a tool that needs the cell outline must take it from
+prBoundary or from the LEF SIZE, never from the bounding box of the GDS.
 
 Row and site
 ------------
@@ -124,9 +127,9 @@ Pin access
 A pin is reached by a Metal2 track where a 0.19 Via1 at the track's x fits
 inside the pin with 0.01 side and 0.05 end enclosure (V1.c, V1.c1). A pin on a
 Metal1 track is 0.21 high for that reason, and a pin that two tracks must reach
-is at least 0.77 long in x. In ``evt_inv_1``, for example, input A spans
-x = 0.095 to 0.865 (tracks at 0.24 and 0.72) and output Y spans x = 1.045 to
-1.825 (tracks at 1.20 and 1.68).
+is at least 0.77 long in x. In ``evt_inv_1``, for example, input A on track 4
+spans x = 0.095 to 0.865 (Metal2 tracks at 0.24 and 0.72) and output Y on
+track 3 spans x = 0.575 to 1.35 (tracks at 0.72 and 1.20).
 
 Drawing a new cell
 ------------------
