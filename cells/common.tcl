@@ -25,13 +25,17 @@ proc cell::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Metal2 track x and Metal1 track y, in cell coordinates
-proc cell::m2x {index} {
-    return [expr {$template::m2_offset + $index * $template::site}]
-}
-
+# Metal1 track y, in cell coordinates
 proc cell::m1y {index} {
     return [expr {$index * $template::track}]
+}
+
+# x span of a pin that Via1 reaches from Metal2 tracks first to last
+proc cell::pin_span {first last} {
+    set reach [expr {$template::via1_size / 2.0 + $template::via1_end}]
+    set x1 [expr {$template::m2_offset + $first * $template::site - $reach}]
+    set x2 [expr {$template::m2_offset + $last * $template::site + $reach}]
+    return [list [format %.3f $x1] [format %.3f $x2]]
 }
 
 # start a cell of a whole number of sites with rails, bands and boundary

@@ -46,7 +46,7 @@ cell::generate evt_inv_1 3 {
 
     # output strap and pins
     rect m1 $drain [expr {[lindex $ncont 0] - 0.05}] [expr {$drain + $cont}] [expr {[lindex $pcont end] + $cont + 0.05}]
-    cell::pin A 4 0.095 0.865 input
-    cell::pin Y 3 0.575 1.35 output
+    cell::pin A 4 {*}[cell::pin_span 0 1] input
+    cell::pin Y 3 {*}[cell::pin_span 1 2] output
 }
 exit 0

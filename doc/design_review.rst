@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of the library was reviewed before any layout was drawn, again by a
-second reading of the plan and the specification, and once more after the
-template change that the second reading caused. Each row below is a failing
+The plan of the library was read three times for failing cases: before any
+layout was drawn, in a second reading of the plan and the specification, and
+after the template change that the second reading caused. Each row below is a failing
 case that the review showed, its severity, the fix or the reason for none, and
 the test or run that covers it. Rows whose part is not built yet name their row
 in ``signoff/pending``.

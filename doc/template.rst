@@ -129,7 +129,7 @@ inside the pin with 0.01 side and 0.05 end enclosure (V1.c, V1.c1). A pin on a
 Metal1 track is 0.21 high for that reason, and a pin that two tracks must reach
 is at least 0.77 long in x. In ``evt_inv_1``, for example, input A on track 4
 spans x = 0.095 to 0.865 (Metal2 tracks at 0.24 and 0.72) and output Y on
-track 3 spans x = 0.575 to 1.35 (tracks at 0.72 and 1.20).
+track 3 spans x = 0.575 to 1.345 (tracks at 0.72 and 1.20).
 
 Drawing a new cell
 ------------------
@@ -141,7 +141,9 @@ because Magic otherwise derives pSD from the diffusion alone), the boundary and
 the LEF properties, then runs the body and writes ``build/gds/CELL.gds`` and
 ``build/lef/CELL.lef``. Inside the body you paint with ``rect LAYER X1 Y1 X2
 Y2`` in Magic's layer names (``ndiff``, ``pdiff``, ``poly``, ``ndc``, ``pdc``,
-``pc``, ``m1``) and place pins with ``cell::pin NAME TRACK X1 X2 DIRECTION``.
+``pc``, ``m1``) and place pins with ``cell::pin NAME TRACK X1 X2 DIRECTION``, where
+``cell::pin_span FIRST LAST`` gives the x span that Metal2 tracks FIRST to
+LAST reach.
 An unknown layer or an empty rectangle stops the generator with an error.
 
 Keep the devices inside the gate bands, keep every layer inside its keep-out,
