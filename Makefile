@@ -19,16 +19,20 @@ all: cells build/template/evt_site.lef
 
 cells: $(GDS) $(LEF)
 
+# run one generator, keeping its log and showing the end of it on failure
+define draw
+	@mkdir -p build/log
+	@echo "magic: $(basename $(notdir $<))"
+	@log=build/log/$(basename $(notdir $<)).log; \
+	$(MAGIC) $< </dev/null >$$log 2>&1 || { tail -20 $$log; exit 1; }
+endef
+
 # one Magic run draws a cell and writes its GDS and LEF
 build/gds/%.gds build/lef/%.lef &: cells/%.tcl $(DRAWING)
-	@mkdir -p build/log
-	@echo "magic: $*"
-	@$(MAGIC) $< </dev/null >build/log/$*.log 2>&1 || { tail -20 build/log/$*.log; exit 1; }
+	$(draw)
 
 $(FILLS:%=build/gds/%.gds) $(FILLS:%=build/lef/%.lef) &: cells/evt_fill.tcl $(DRAWING)
-	@mkdir -p build/log
-	@echo "magic: evt_fill"
-	@$(MAGIC) $< </dev/null >build/log/evt_fill.log 2>&1 || { tail -20 build/log/evt_fill.log; exit 1; }
+	$(draw)
 
 build/template/evt_site.lef: template/site_lef.tcl template/template.tcl
 	tclsh $< $@

@@ -31,9 +31,11 @@ cell::generate evt_inv_1 3 {
     # two contacts in each source and drain
     set ncont {0.38 0.72}
     set pcont {2.29 2.63}
-    foreach x [list $source $drain] {
-        foreach y [concat $ncont $pcont] {
-            rect [expr {$y < 1.5 ? "ndc" : "pdc"}] $x $y [expr {$x + $cont}] [expr {$y + $cont}]
+    foreach {layer rows} [list ndc $ncont pdc $pcont] {
+        foreach x [list $source $drain] {
+            foreach y $rows {
+                rect $layer $x $y [expr {$x + $cont}] [expr {$y + $cont}]
+            }
         }
     }
 
