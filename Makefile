@@ -12,10 +12,18 @@ GDS := $(ALL_CELLS:%=build/gds/%.gds)
 LEF := $(ALL_CELLS:%=build/lef/%.lef)
 DRAWING := cells/common.tcl template/template.tcl
 
-.PHONY: all cells views check test signoff pending clean
+# Liberty corners, named as in signoff/evtrak.limits.toml
+CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
+VERILOG_CORNER := typ_1p20V_25C
+EXTRACTED := $(ALL_CELLS:%=build/extracted/%.spice)
+LIBS := $(CORNERS:%=build/lib/evtrak_%.lib)
+VERILOG := $(ALL_CELLS:%=build/verilog/%.v)
+CHAR := $(addprefix char/,char.tcl settings.tcl corners.tcl logic.tcl cells.tcl spice.tcl measure.tcl screen.tcl)
+
+.PHONY: all cells lib views check test signoff pending clean
 .DELETE_ON_ERROR:
 
-all: cells build/template/evt_site.lef
+all: cells build/template/evt_site.lef lib
 
 cells: $(GDS) $(LEF)
 
@@ -37,10 +45,36 @@ $(FILLS:%=build/gds/%.gds) $(FILLS:%=build/lef/%.lef) &: cells/evt_fill.tcl $(DR
 build/template/evt_site.lef: template/site_lef.tcl template/template.tcl
 	tclsh $< $@
 
+# one extraction run writes every netlist that characterisation simulates
+$(EXTRACTED) &: $(GDS) $(ALL_CELLS:%=cells/%.spice) signoff/evtrak.toml
+	@mkdir -p build/log
+	signoff extract signoff/evtrak.toml $(ALL_CELLS) >build/log/extract.log 2>&1 || { cat build/log/extract.log; exit 1; }
+
+# one characterisation run per cell and corner, then one library per corner
+define corner_rules
+build/char/$(1)/%.dict: build/extracted/%.spice build/lef/%.lef $$(CHAR) signoff/evtrak.limits.toml
+	@mkdir -p build/log/char
+	@log=build/log/char/$$*_$(1).log; \
+	tclsh char/char.tcl $$* $(1) >$$$$log 2>&1 || { tail -20 $$$$log; exit 1; }; \
+	tail -1 $$$$log
+
+build/lib/evtrak_$(1).lib: $(ALL_CELLS:%=build/char/$(1)/%.dict) char/liberty.tcl char/settings.tcl
+	tclsh char/liberty.tcl $$@ $(ALL_CELLS:%=build/char/$(1)/%.dict)
+endef
+$(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
+
+$(VERILOG) &: build/lib/evtrak_$(VERILOG_CORNER).lib $(addprefix char/,verilog.tcl libread.tcl logic.tcl settings.tcl)
+	tclsh char/verilog.tcl $< build/verilog
+
+lib: $(LIBS) $(VERILOG)
+
 # copy the rebuilt abstracts over the committed ones
 views: all
 	cp $(LEF) lef/
 	cp build/template/evt_site.lef template/evt_site.lef
+	mkdir -p lib verilog
+	cp $(LIBS) lib/
+	cp $(VERILOG) verilog/
 
 test: all
 	tclsh tests/all.tcl

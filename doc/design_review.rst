@@ -82,7 +82,10 @@ First review of the plan
      - high
      - Side states are screened at the four table corners and only the
        slowest is tabulated, one ngspice process per arc.
-     - pending (``evtrak:arcs``); CI wall time is logged by ``.ci/run``
+     - ``char/screen.tcl`` with tests ``char-screen-1.0`` to ``1.5``; signoff
+       ``arcs``. Only ``evt_inv_1`` is characterised so far, and it has one
+       state, so the screen first runs with ``evt_tgsel_1``
+       (``release1:cell:evt_tgsel_1``). CI wall time is logged by ``.ci/run``
    * - 9
      - Signoff's ``abutment`` lays at most 500 junctions outside a release,
        against 900 ordered, flipped pairs of the 15 row cells.
@@ -150,7 +153,10 @@ Second review of the plan
      - Separate select arcs by sense, with ``when`` tables for the fastest
        and slowest states per output edge where they differ by more than 5%
        and 2 ps.
-     - pending (``evtrak:arcs``), for the characteriser
+     - The characteriser splits arcs by sense and tabulates the slowest
+       state without ``when``. The ``when`` tables of the fastest state come
+       with the first select cells (``release1:cell:evt_tgsel_1``,
+       ``release1:cell:evt_nsel_1``).
    * - R3
      - NWell stopped at the cell edge, so a cell with P+ Activ 0.105 from the
        edge failed NW.c alone, and an abutment deck that subtracts markers a

@@ -1,0 +1,37 @@
+# Cells of the Evtrak Liberty
+
+namespace eval cells {
+    variable table [dict create]
+}
+
+# a cell with logic: each output pin and its function in Liberty syntax
+proc cells::logic {name outputs args} {
+    variable table
+    dict set table $name [dict create class logic outputs $outputs settle_ns 2.0 {*}$args]
+}
+
+# a cell with no logic: tap or filler
+proc cells::physical {name class} {
+    variable table
+    dict set table $name [dict create class $class outputs {}]
+}
+
+proc cells::get {name} {
+    variable table
+    if {![dict exists $table $name]} {
+        error "cells: $name is not a cell of the library"
+    }
+    return [dict get $table $name]
+}
+
+# combinational cells
+cells::logic evt_inv_1 {Y "!A"}
+
+# cells with no logic
+cells::physical evt_tap    tap
+cells::physical evt_fill_1 filler
+cells::physical evt_fill_2 filler
+cells::physical evt_fill_4 filler
+
+# nearest kit cells, characterised the same way for comparison
+cells::logic sg13g2_inv_1 {Y "!A"}

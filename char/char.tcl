@@ -1,0 +1,277 @@
+# Evtrak cell characteriser
+
+set char_dir [file dirname [file normalize [info script]]]
+foreach part {settings corners logic cells spice measure screen} {
+    source [file join $char_dir $part.tcl]
+}
+
+namespace eval char {
+    variable root [file dirname $::char_dir]
+}
+
+# width and height of a LEF macro, in um
+proc char::lef_size {path cell} {
+    if {![file readable $path]} {
+        error "char: cannot read LEF $path"
+    }
+    set in [open $path]
+    set lines [split [read $in] \n]
+    close $in
+    set inside 0
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq "MACRO" && [lindex $words 1] eq $cell} {
+            set inside 1
+        } elseif {$inside && [lindex $words 0] eq "END" && [lindex $words 1] eq $cell} {
+            break
+        } elseif {$inside && [lindex $words 0] eq "SIZE"} {
+            lassign $words - width by height semicolon
+            if {$by ne "BY" || $semicolon ne ";" || ![string is double -strict $width]
+                    || ![string is double -strict $height]} {
+                error "char: cannot read '[string trim $line]' of $cell in $path"
+            }
+            return [list $width $height]
+        }
+    }
+    error "char: $path gives no SIZE for $cell"
+}
+
+# a vector of input levels as a key, in the order of the pin names
+proc char::vector_key {vector} {
+    set result {}
+    foreach name [lsort [dict keys $vector]] {
+        lappend result $name [dict get $vector $name]
+    }
+    return $result
+}
+
+# every point of the table, slew major
+proc char::grid {} {
+    set result {}
+    foreach slew $settings::slews {
+        foreach load $settings::loads {
+            lappend result [list $slew $load]
+        }
+    }
+    return $result
+}
+
+# figures of one arc over a list of points
+proc char::run_arc {run cell ports corner netlist pin output sense state points half supply} {
+    set vdd [dict get $corner vdd]
+    lassign [spice::arc_deck $cell $ports $corner $netlist $pin $output $sense $state $points $half] deck times
+    set tag [join [list $pin $output {*}[string map {" " ""} $state]] _]
+    set folder [file join $run arc_${tag}_[llength $points]]
+    puts "  ngspice: $cell $pin to $output, side state {$state}, [llength $points] points"
+    set log [spice::run $folder $deck]
+    set keys {}
+    foreach key {d s q c b e} {
+        lappend keys ${key}1 ${key}2
+    }
+
+    # static supply current after the input rises and after it falls
+    set leaks {}
+    foreach level {1 0} {
+        set vector [dict replace $state $pin $level]
+        set key [char::vector_key $vector]
+        if {![dict exists $supply $key]} {
+            error "char: no leakage run for $key"
+        }
+        lappend leaks [dict get $supply $key]
+    }
+
+    set result {}
+    foreach raw [spice::parse $log $keys [llength $points]] point $points {
+        if {[catch {measure::arc_point $raw $vdd $sense [lindex $point 1] $times $leaks} figures]} {
+            error "$cell $pin to $output at slew [lindex $point 0] ns, load [lindex $point 1] pF: $figures (run in $folder)"
+        }
+        lappend result $figures
+    }
+    return $result
+}
+
+# one column of figures over the points, as a list
+proc char::column {figures key} {
+    set result {}
+    foreach point $figures {
+        lappend result [dict get $point $key]
+    }
+    return $result
+}
+
+# tables of one arc from the slowest of its side states, per output edge
+# returns the tables and the figures of one full run
+proc char::tabulate {arc states} {
+    set run_arc [list char::run_arc [dict get $arc run] [dict get $arc cell] [dict get $arc ports] \
+        [dict get $arc corner] [dict get $arc netlist] [dict get $arc pin] [dict get $arc output] \
+        [dict get $arc sense]]
+    set half [dict get $arc half]
+    set supply [dict get $arc supply]
+
+    # screen at the four table corners where there is a choice
+    set chosen [dict create rise [lindex $states 0] fall [lindex $states 0]]
+    if {[llength $states] > 1} {
+        set corners [screen::corner_points $settings::slews $settings::loads]
+        set screened [dict create]
+        foreach state $states {
+            dict set screened $state [{*}$run_arc $state $corners $half $supply]
+        }
+        foreach edge {rise fall} {
+            set delays [dict create]
+            dict for {state figures} $screened {
+                dict set delays $state [char::column $figures delay_$edge]
+            }
+            dict set chosen $edge [screen::slowest $delays]
+        }
+    }
+
+    # full tables, one run per chosen state
+    set tables [dict create]
+    set runs [dict create]
+    foreach edge {rise fall} {
+        set state [dict get $chosen $edge]
+        if {![dict exists $runs $state]} {
+            dict set runs $state [{*}$run_arc $state [char::grid] $half $supply]
+        }
+        set figures [dict get $runs $state]
+        dict set tables state_$edge $state
+        foreach key [list delay_$edge slew_$edge energy_$edge] {
+            dict set tables $key [char::column $figures $key]
+        }
+    }
+    return [list $tables $figures]
+}
+
+# characterise one logic cell at one corner
+proc char::logic_cell {cell description corner netlist run} {
+    set ports [spice::ports $netlist $cell]
+    set outputs [dict keys [dict get $description outputs]]
+    foreach port [concat $outputs $spice::supplies] {
+        if {$port ni $ports} {
+            error "char: $cell has no port $port in $netlist"
+        }
+    }
+    set inputs {}
+    foreach port $ports {
+        if {$port ni $outputs && $port ni $spice::supplies} {
+            lappend inputs $port
+        }
+    }
+    set half [dict get $description settle_ns]
+    set vdd [dict get $corner vdd]
+
+    # leakage at every input vector
+    set vectors [logic::vectors $inputs]
+    puts "  ngspice: $cell leakage, [llength $vectors] vectors"
+    set log [spice::run [file join $run leakage] \
+        [spice::leakage_deck $cell $ports $corner $netlist $inputs $vectors]]
+    set leakage {}
+    set supply [dict create]
+    foreach raw [spice::parse $log [concat vdd $inputs] [llength $vectors]] vector $vectors {
+        lappend leakage [list [logic::when $vector] [measure::leakage $raw $vdd $vector]]
+        dict set supply [char::vector_key $vector] [dict get $raw vdd]
+    }
+
+    # arcs: screen the side states of each input and sense, tabulate the slowest
+    set arcs {}
+    set capacitance [dict create]
+    dict for {output function} [dict get $description outputs] {
+        foreach pin $inputs {
+            if {$pin ni [logic::names $function]} {
+                continue
+            }
+            set by_sense [dict create]
+            foreach entry [logic::side_states $function $pin $inputs] {
+                lassign $entry state sense
+                dict lappend by_sense $sense $state
+            }
+            set arc [dict create cell $cell ports $ports corner $corner netlist $netlist \
+                pin $pin output $output half $half supply $supply run $run]
+            dict for {sense states} $by_sense {
+                dict set arc sense $sense
+                lassign [char::tabulate $arc $states] tables figures
+                lappend arcs [dict create output $output pin $pin sense $sense {*}$tables]
+
+                # input charge over the whole table, stated at one point
+                foreach edge {rise fall} {
+                    dict lappend capacitance ${edge}_$pin {*}[char::column $figures cap_$edge]
+                }
+                if {![dict exists $capacitance stated_$pin]} {
+                    lassign $settings::capacitance_point row column
+                    set index [expr {($row - 1) * [llength $settings::loads] + $column - 1}]
+                    dict set capacitance stated_$pin [list \
+                        [dict get [lindex $figures $index] cap_rise] \
+                        [dict get [lindex $figures $index] cap_fall]]
+                }
+            }
+        }
+    }
+
+    # pin capacitance at the stated point, and its range over the table
+    set pins {}
+    foreach pin $inputs {
+        if {![dict exists $capacitance stated_$pin]} {
+            error "char: input $pin of $cell reaches no output"
+        }
+        lassign [dict get $capacitance stated_$pin] rise fall
+        set figures [dict create rise $rise fall $fall]
+        foreach edge {rise fall} {
+            set values [dict get $capacitance ${edge}_$pin]
+            dict set figures ${edge}_range [list [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
+        }
+        lappend pins $pin $figures
+    }
+
+    return [dict create inputs $pins outputs [dict get $description outputs] \
+        leakage $leakage arcs $arcs]
+}
+
+# characterise a cell at a corner and write its figures as a Tcl dict
+proc char::main {argv} {
+    variable root
+    if {[llength $argv] % 2 != 0 || [llength $argv] < 2} {
+        error "usage: char.tcl CELL CORNER ?-out FILE? ?-netlist FILE? ?-lef FILE? ?-limits FILE? ?-run FOLDER?"
+    }
+    set argv [lassign $argv cell corner_name]
+    set options [dict create \
+        -limits  [file join $root signoff evtrak.limits.toml] \
+        -netlist [file join $root build extracted $cell.spice] \
+        -lef     [file join $root build lef $cell.lef] \
+        -out     [file join $root build char $corner_name $cell.dict] \
+        -run     [file join $root build char $corner_name $cell]]
+    foreach {option value} $argv {
+        if {![dict exists $options $option]} {
+            error "char: unknown option $option"
+        }
+        dict set options $option $value
+    }
+
+    set description [cells::get $cell]
+    set corner [corners::find [dict get $options -limits] $corner_name]
+    lassign [char::lef_size [dict get $options -lef] $cell] width height
+    set result [dict create cell $cell corner $corner class [dict get $description class] \
+        area [expr {$width * $height}]]
+
+    puts "char: $cell at $corner_name"
+    set start [clock milliseconds]
+    if {[dict get $description class] eq "logic"} {
+        set result [dict merge $result [char::logic_cell $cell $description $corner \
+            [dict get $options -netlist] [dict get $options -run]]]
+    }
+
+    set path [dict get $options -out]
+    file mkdir [file dirname $path]
+    set out [open $path.tmp w]
+    puts $out $result
+    close $out
+    file rename -force $path.tmp $path
+    puts [format "char: %s at %s done in %.1f s" $cell $corner_name \
+        [expr {([clock milliseconds] - $start) / 1000.0}]]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {char::main $argv} message]} {
+        puts stderr "char: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,225 @@
+# ngspice decks and runs
+
+namespace eval spice {
+    variable models ""
+    if {[info exists ::env(PDK_ROOT)]} {
+        set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
+    }
+    variable supplies {VDD VSS}
+}
+
+# the kit's ngspice folder, which must be there
+proc spice::models_dir {} {
+    variable models
+    if {$models eq "" || ![file isdirectory [file join $models models]]} {
+        error "spice: no ngspice models of ihp-sg13g2 under PDK_ROOT ([expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "unset"}])"
+    }
+    return $models
+}
+
+# port order of a subcircuit, read from its .subckt line
+proc spice::ports {netlist cell} {
+    if {![file readable $netlist]} {
+        error "spice: cannot read netlist $netlist"
+    }
+    set in [open $netlist]
+    set text [read $in]
+    close $in
+    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s+(\[^\\n\]*)$" $text -> ports]} {
+        error "spice: $netlist holds no subcircuit $cell"
+    }
+    return [regexp -all -inline {\S+} $ports]
+}
+
+# deck lines that set up the models, the corner and the cell's netlist
+proc spice::header {title corner netlist} {
+    set models [spice::models_dir]
+    set lines [list "* $title"]
+    lappend lines ".lib [file join $models models cornerMOSlv.lib] mos_[dict get $corner process]"
+    lappend lines ".include [file normalize $netlist]"
+    lappend lines ".temp [dict get $corner temp]"
+    lappend lines ".param vdd=[dict get $corner vdd]"
+    lappend lines "vvdd VDD 0 {vdd}"
+    lappend lines "vvss VSS 0 0"
+    return $lines
+}
+
+# instance line of the cell, its ports on nets of the same name
+proc spice::instance {cell ports} {
+    return "xdut [join $ports] $cell"
+}
+
+# PWL of an input that rises at t1 and falls at t2, each over the ramp of slew
+proc spice::pulse {name t1 t2 ramp vdd} {
+    set points [list 0 0 ${t1}n 0 [expr {$t1 + $ramp}]n $vdd ${t2}n $vdd [expr {$t2 + $ramp}]n 0]
+    return "vin_$name $name 0 pwl([join $points])"
+}
+
+# deck of one arc: the input rises and then falls at every table point
+# returns the deck text and the window times
+proc spice::arc_deck {cell ports corner netlist pin output sense state points half} {
+    set vdd [dict get $corner vdd]
+    set lead $settings::lead_ns
+    set t1 $lead
+    set t2 [expr {$lead + $half}]
+    set t3 [expr {$lead + 2 * $half}]
+    set mid [expr {$vdd * $settings::input_threshold / 100.0}]
+    set out_mid [expr {$vdd * $settings::output_threshold / 100.0}]
+    set lower [expr {$vdd * $settings::slew_lower / 100.0}]
+    set upper [expr {$vdd * $settings::slew_upper / 100.0}]
+
+    set lines [spice::header "$cell $pin to $output, [dict get $corner name]" $corner $netlist]
+    lappend lines ".param ramp=0.1n cload=1f"
+    lappend lines [spice::instance $cell $ports]
+    lappend lines "cload $output 0 {cload}"
+
+    # related input and side inputs
+    lappend lines "vin_$pin $pin 0 pwl(0 0 ${t1}n 0 '${t1}n+ramp' {vdd} ${t2}n {vdd} '${t2}n+ramp' 0)"
+    dict for {name level} $state {
+        lappend lines "vside_$name $name 0 [expr {$level ? "{vdd}" : 0}]"
+    }
+
+    # output edges of the two windows
+    if {$sense eq "positive_unate"} {
+        set edges {rise fall}
+    } else {
+        set edges {fall rise}
+    }
+
+    lappend lines ".control" "set noaskquit"
+    set index 0
+    foreach point $points {
+        lassign $point slew load
+        incr index
+        set ramp [settings::ramp $slew]
+        lappend lines "alterparam ramp=${ramp}n" "alterparam cload=${load}p" "reset"
+        lappend lines "tran ${settings::step_ns}n ${t3}n"
+        set echo "echo evtchar $index"
+        foreach window {1 2} start [list $t1 $t2] stop [list $t2 $t3] edge $edges input {rise fall} {
+            set other [expr {$edge eq "rise" ? "fall" : "rise"}]
+            lappend lines "meas tran d$window trig v($pin) val=$mid td=${start}n $input=1 targ v($output) val=$out_mid td=${start}n $edge=1"
+            if {$edge eq "rise"} {
+                lappend lines "meas tran s$window trig v($output) val=$lower td=${start}n rise=1 targ v($output) val=$upper td=${start}n rise=1"
+            } else {
+                lappend lines "meas tran s$window trig v($output) val=$upper td=${start}n fall=1 targ v($output) val=$lower td=${start}n fall=1"
+            }
+            lappend lines "meas tran q$window integ i(vvdd) from=${start}n to=${stop}n"
+            lappend lines "meas tran c$window integ i(vin_$pin) from=${start}n to=${stop}n"
+            lappend lines "meas tran b$window find v($output) at=${start}n"
+            lappend lines "meas tran e$window find v($output) at=${stop}n"
+            foreach key {d s q c b e} {
+                append echo " $key$window=\$&$key$window"
+            }
+        }
+        lappend lines $echo
+    }
+    lappend lines "quit" ".endc" ".end"
+    return [list [join $lines \n] [list $t1 $t2 $t3]]
+}
+
+# deck of the static supply current at every input vector
+proc spice::leakage_deck {cell ports corner netlist inputs vectors} {
+    set lines [spice::header "$cell leakage, [dict get $corner name]" $corner $netlist]
+    lappend lines [spice::instance $cell $ports]
+    foreach name $inputs {
+        lappend lines "vin_$name $name 0 0"
+    }
+    lappend lines ".control" "set noaskquit"
+    set vdd [dict get $corner vdd]
+    set index 0
+    foreach vector $vectors {
+        incr index
+        dict for {name level} $vector {
+            lappend lines "alter vin_$name dc=[expr {$level ? $vdd : 0}]"
+        }
+        set echo "echo evtchar $index vdd=\$&i_vdd"
+        lappend lines "op" "let i_vdd = i(vvdd)"
+        foreach name $inputs {
+            lappend lines "let i_$name = i(vin_$name)"
+            append echo " $name=\$&i_$name"
+        }
+        lappend lines $echo
+    }
+    lappend lines "quit" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# run a deck in its own folder with one thread; returns the log
+proc spice::run {folder deck} {
+    set models [spice::models_dir]
+    file delete -force $folder
+    file mkdir $folder
+    set out [open [file join $folder deck.sp] w]
+    puts $out $deck
+    close $out
+
+    # load the kit's compact models, one thread
+    set out [open [file join $folder .spiceinit] w]
+    puts $out "set num_threads=1"
+    puts $out "setcs sourcepath = ( \$sourcepath [file join $models models] )"
+    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
+        puts $out "osdi '[file join $models osdi $model.osdi]'"
+    }
+    close $out
+
+    set log [file join $folder ngspice.log]
+    set status [catch {
+        exec env --chdir=$folder OMP_NUM_THREADS=1 ngspice -b deck.sp </dev/null >$log 2>@1
+    } message]
+    if {![file exists $log]} {
+        error "spice: ngspice did not run in $folder: $message"
+    }
+    set in [open $log]
+    set text [read $in]
+    close $in
+    if {$status} {
+        error "spice: ngspice failed in $folder: [string range $text end-600 end]"
+    }
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)} $line]} {
+            error "spice: ngspice reported '$line' in $folder"
+        }
+    }
+    return $text
+}
+
+# values that a deck echoed, one dict per point, in point order
+# every point from 1 to count must be there once, with every key as a number
+proc spice::parse {text keys count} {
+    set points [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^evtchar\s+(\d+)\s+(.*)$} $line -> index rest]} {
+            continue
+        }
+        if {[dict exists $points $index]} {
+            error "spice: point $index is printed twice"
+        }
+        set values [dict create]
+        foreach field [regexp -all -inline {\S+} $rest] {
+            if {![regexp {^([A-Za-z0-9_]+)=(.*)$} $field -> key value]} {
+                error "spice: cannot read '$field' of point $index"
+            }
+            if {![string is double -strict $value]} {
+                error "spice: $key of point $index is '$value', not a number (a failed measurement)"
+            }
+            dict set values $key $value
+        }
+        foreach key $keys {
+            if {![dict exists $values $key]} {
+                error "spice: point $index has no $key"
+            }
+        }
+        dict set points $index $values
+    }
+    set result {}
+    for {set index 1} {$index <= $count} {incr index} {
+        if {![dict exists $points $index]} {
+            error "spice: no values for point $index of $count"
+        }
+        lappend result [dict get $points $index]
+    }
+    if {[dict size $points] != $count} {
+        error "spice: [dict size $points] points printed, $count expected"
+    }
+    return $result
+}

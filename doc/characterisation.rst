@@ -1,0 +1,165 @@
+Characterisation
+================
+
+The timing and power views of the library come from ngspice runs on the
+netlists that ``signoff extract signoff/evtrak.toml`` writes to
+``build/extracted/``. Signoff's ``arcs`` check simulates those same netlists
+again, so any other extraction would put the tables outside its 5% or 2 ps.
+The characteriser is written in Tcl (``char/``) and driven by make. It writes
+one Liberty file per corner, ``build/lib/evtrak_CORNER.lib``, and one Verilog
+model per cell, ``build/verilog/CELL.v``, generated from the typical Liberty
+file. ``make views`` copies both over the committed ``lib/`` and ``verilog/``,
+and signoff's ``rebuilt`` check compares them.
+
+Corners
+-------
+
+The corners are read from the locked limits file, ``signoff/evtrak.limits.toml``,
+so a corner that is not locked cannot be characterised. Each corner selects its
+section of the kit's ``cornerMOSlv.lib``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Models
+     - VDD
+     - Temperature
+   * - typ_1p20V_25C
+     - ``mos_tt``
+     - 1.20 V
+     - 25 C
+   * - slow_1p08V_125C
+     - ``mos_ss``
+     - 1.08 V
+     - 125 C
+   * - fast_1p32V_m40C
+     - ``mos_ff``
+     - 1.32 V
+     - -40 C
+
+Tables and thresholds
+---------------------
+
+Every combinational arc has 5 by 5 tables of delay, transition and internal
+energy over input transition and output load. The numbers below live in
+``char/settings.tcl``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Input transition (index 1)
+     - 0.01, 0.04, 0.1, 0.2, 0.4 ns
+   * - Output load (index 2)
+     - 0.001, 0.004, 0.01, 0.02, 0.04 pF
+   * - Delay thresholds
+     - 50% of VDD at input and output
+   * - Transition thresholds
+     - 20% and 80% of VDD, derate 1
+   * - Input waveform
+     - a straight ramp, 0 to VDD in the table transition divided by 0.6
+   * - Simulator step
+     - 5 ps
+   * - Half period
+     - 2 ns by default, set per cell in ``char/cells.tcl``
+   * - Settled output
+     - within 2% of VDD of its rail at the end of each half period
+   * - Verilog delay
+     - table point (2, 2): 0.04 ns and 0.004 pF
+   * - Stated pin capacitance
+     - table point (1, 2): 0.01 ns and 0.004 pF
+
+The step is small because ngspice interpolates the measured crossings between
+time points. In the typical ``evt_inv_1`` sweep, delays at a 5 ps step lay
+within 0.2 ps of those at a 1 ps step. The slow_1p08V_125C deck of the same arc,
+rerun with a 50 ps maximum step, moved some transitions by up to 40%, so you
+should not relax it.
+
+What is measured
+----------------
+
+One ngspice process runs one arc at one corner, in its own folder under
+``build/char/CORNER/CELL/``, with one thread. It sweeps every table point in a
+single run with ``alterparam`` and ``reset``. At each point the related input
+rises and, one half period later, falls, and both output edges are measured.
+Each figure is defined as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - Delay
+     - input at 50% to output at 50%
+   * - Transition
+     - output from 20% to 80% (rising) or 80% to 20% (falling)
+   * - Internal energy
+     - energy from VDD over the half period, less the static supply power over
+       that time, less C V\ :sup:`2` of the load on the edge where VDD charges it
+   * - Pin capacitance
+     - charge from the input source over the half period, divided by VDD
+   * - Leakage
+     - power from VDD and from every input held high, in a DC operating point,
+       for each input vector
+
+Note that the internal energy of a falling output is often slightly negative.
+The rising input pushes charge through the PFET's gate capacitance back into
+VDD, and the falling input draws it out again, so only the sum of the two edges
+is a dissipated energy. Signoff compares that sum.
+
+A run fails, and no table is written, when ngspice reports an error or a
+measurement fails, when a printed value is not a number, when a point is
+missing or printed twice, or when the output has not settled at either end of
+a half period. Raise the cell's half period in ``char/cells.tcl`` if a slow
+cell fails to settle.
+
+Side states
+-----------
+
+For each input and output, the characteriser lists the states of the other
+inputs in which the input switches the output, and groups them by sense
+(positive or negative unate). A select input of a mux therefore gets two arcs.
+When a group holds more than one state, each state is first run at the four
+corner points of the table, and the state with the largest mean delay is run
+over all 25 points, separately for each output edge. Its tables carry no
+``when``, because signoff's ``arcs`` check requires the tables without ``when``
+to hold the slowest state. An inverter has one state, so no screen runs for it.
+
+Verilog models
+--------------
+
+``char/verilog.tcl`` reads the typical Liberty file and writes each cell's
+function as a continuous assignment, with a ``specify`` path per related pin.
+The path delay of each output edge is the table value at point (2, 2), and
+where a pin has more than one arc to an output the larger value is taken.
+
+Running one cell
+----------------
+
+You can characterise one cell at one corner by hand, from the project's root,
+after ``make`` has drawn and extracted it::
+
+    tclsh char/char.tcl evt_inv_1 slow_1p08V_125C
+
+The figures go to ``build/char/slow_1p08V_125C/evt_inv_1.dict`` and the decks
+and logs to ``build/char/slow_1p08V_125C/evt_inv_1/``. Options set other paths
+(``-netlist``, ``-lef``, ``-limits``, ``-out`` and ``-run``), which is how a kit
+cell is characterised for comparison::
+
+    signoff extract signoff/evtrak.toml sg13g2_inv_1
+    tclsh char/char.tcl sg13g2_inv_1 typ_1p20V_25C \
+        -netlist build/extracted/sg13g2_inv_1.spice \
+        -lef $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef \
+        -out build/compare/typ_1p20V_25C/sg13g2_inv_1.dict \
+        -run build/compare/typ_1p20V_25C/sg13g2_inv_1
+
+``make lib`` rebuilds every Liberty file and Verilog model.
+
+Run time
+--------
+
+On 2 cores (``taskset -c 0,1 make -j2 lib`` after removing ``build/char``,
+``build/lib`` and ``build/verilog``) the three corners took 2.4 s. That was 6
+ngspice runs and 75 table points, all of them ``evt_inv_1``.

@@ -1,0 +1,9 @@
+# a corner with a line that is not key = value
+kind = "cells"
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "typ_1p20V_25C"
+process = "tt"
+vdd 1.2
+temp = 25

@@ -1,0 +1,9 @@
+# corners of a kit whose models the characteriser does not have
+kind = "cells"
+kit = "nokit"
+
+[[corner]]
+name = "typ_1p20V_25C"
+process = "tt"
+vdd = 1.2
+temp = 25

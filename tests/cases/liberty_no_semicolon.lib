@@ -1,0 +1,6 @@
+/* an attribute without its semicolon */
+library (no_semicolon) {
+  cell (inv) {
+    area : 1.0
+  }
+}

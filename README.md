@@ -13,16 +13,17 @@ bash .ci/setup
 make check
 ```
 
-`.ci/setup` installs the Debian packages that the build uses (Tcl, tcllib, make) and checks that the machine image provides Magic, KLayout, ngspice, Netgen, `signoff`, the IHP SG13G2 PDK under `$PDK_ROOT` and the klayout Python module in `$PYTHON_EXE`. `make check` builds every cell, runs the own tests (printing `N passed, N failed`), runs `signoff run signoff/evtrak.toml` whole and prints the pending list. CI runs both through `.ci/run`.
+`.ci/setup` installs the Debian packages that the build uses (Tcl, tcllib, make) and checks that the machine image provides Magic, KLayout, ngspice, Netgen, `signoff`, the IHP SG13G2 PDK under `$PDK_ROOT` and the klayout Python module in `$PYTHON_EXE`. `make check` builds and characterises every cell, runs the own tests (printing `N passed, N failed`), runs `signoff run signoff/evtrak.toml` whole and prints the pending list. CI runs both through `.ci/run`.
 
 ## Tools
 
 | Tool | Use |
 |---|---|
 | Magic with the kit's tech file | cell layout, GDS and LEF |
+| ngspice with the kit's models | characterisation, described in `doc/characterisation.rst` |
 | KLayout and the kit's DRC deck | tests of the template against the kit's rules |
 | `signoff` | sign-off: DRC, abutment, LVS, extraction, LEF, originality, rebuilt views |
-| Tcl with tcllib and tcltest | template check, generators, tests |
+| Tcl with tcllib and tcltest | template check, generators, characteriser, tests |
 
 ## Layout of the repository
 
@@ -30,7 +31,10 @@ make check
 |---|---|
 | `template/` | `template.tcl` (every template number), `check.tcl` (the numbers against the kit's rule values), `site_lef.tcl` and the generated `evt_site.lef` |
 | `cells/` | one Magic Tcl generator and one hand-written SPICE schematic for each cell, and the shared drawing procedures in `common.tcl` |
+| `char/` | the characteriser, the Liberty writer and the Verilog generator |
 | `lef/` | committed LEF abstracts, written by Magic and compared with the rebuilt ones at sign-off |
+| `lib/` | committed Liberty files, one per corner, written by `char/liberty.tcl` |
+| `verilog/` | committed Verilog models, written by `char/verilog.tcl` from the typical Liberty file |
 | `signoff/` | sign-off configuration, the locked limits file and the pending list |
 | `tests/` | tcltest files, the project's own test inputs in `tests/cases/`, and deliberate test bugs in `tests/faults/` |
 | `doc/` | the row template guide and the design review table |
@@ -39,10 +43,11 @@ make check
 
 | Target | Action |
 |---|---|
-| `make` | draws every cell into `build/gds/` and `build/lef/`, and writes the site LEF |
+| `make` | draws every cell into `build/gds/` and `build/lef/`, writes the site LEF, extracts the cells and characterises them |
+| `make lib` | the Liberty files in `build/lib/` and the Verilog models in `build/verilog/` |
 | `make test` | runs the own tests |
 | `make signoff` | runs `signoff run signoff/evtrak.toml` |
 | `make check` | own tests, then sign-off, then the pending list |
-| `make views` | copies the rebuilt LEF files over the committed ones |
+| `make views` | copies the rebuilt LEF, Liberty and Verilog files over the committed ones |
 
-After a change to a generator or to the template, run `make views` and commit the LEF files, because sign-off fails when a committed view differs from the rebuilt one.
+After a change to a generator, the template, a schematic or the characteriser, run `make views` and commit the LEF, Liberty and Verilog files, because sign-off fails when a committed view differs from the rebuilt one.
