@@ -363,17 +363,17 @@ test char-run-1.3 {the screen tabulates the slower side state of each output edg
     }
     set states [list {A1 0 S 0} {A1 1 S 0}]
 
-    # each state at the four corners, by hand
-    set by_hand [dict create]
+    # each state at the four corners, run directly
+    set direct [dict create]
     foreach state $states {
-        dict set by_hand $state [char::run_arc [file join $run by_hand] sg13g2_mux2_1 $ports $corner \
+        dict set direct $state [char::run_arc [file join $run direct] sg13g2_mux2_1 $ports $corner \
             $netlist A0 X positive_unate $state [char::grid] 2.0 $supply]
     }
     set expected [dict create]
     foreach edge {rise fall} {
         set slowest ""
         set slowest_mean ""
-        dict for {state figures} $by_hand {
+        dict for {state figures} $direct {
             set mean [expr {[tcl::mathop::+ {*}[char::column $figures delay_$edge]] / 4.0}]
             if {$slowest eq "" || $mean > $slowest_mean} {
                 set slowest $state
