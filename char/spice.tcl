@@ -49,12 +49,6 @@ proc spice::instance {cell ports} {
     return "xdut [join $ports] $cell"
 }
 
-# PWL of an input that rises at t1 and falls at t2, each over the ramp of slew
-proc spice::pulse {name t1 t2 ramp vdd} {
-    set points [list 0 0 ${t1}n 0 [expr {$t1 + $ramp}]n $vdd ${t2}n $vdd [expr {$t2 + $ramp}]n 0]
-    return "vin_$name $name 0 pwl([join $points])"
-}
-
 # deck of one arc: the input rises and then falls at every table point
 # returns the deck text and the window times
 proc spice::arc_deck {cell ports corner netlist pin output sense state points half} {
@@ -96,7 +90,6 @@ proc spice::arc_deck {cell ports corner netlist pin output sense state points ha
         lappend lines "tran ${settings::step_ns}n ${t3}n"
         set echo "echo evtchar $index"
         foreach window {1 2} start [list $t1 $t2] stop [list $t2 $t3] edge $edges input {rise fall} {
-            set other [expr {$edge eq "rise" ? "fall" : "rise"}]
             lappend lines "meas tran d$window trig v($pin) val=$mid td=${start}n $input=1 targ v($output) val=$out_mid td=${start}n $edge=1"
             if {$edge eq "rise"} {
                 lappend lines "meas tran s$window trig v($output) val=$lower td=${start}n rise=1 targ v($output) val=$upper td=${start}n rise=1"
