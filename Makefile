@@ -12,8 +12,11 @@ GDS := $(ALL_CELLS:%=build/gds/%.gds)
 LEF := $(ALL_CELLS:%=build/lef/%.lef)
 DRAWING := cells/common.tcl template/template.tcl
 
-# Liberty corners, named as in signoff/evtrak.limits.toml
-CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
+# Liberty corners, read from the locked limits file
+CORNERS := $(shell tclsh char/corners.tcl signoff/evtrak.limits.toml)
+ifeq ($(CORNERS),)
+$(error no corners read from signoff/evtrak.limits.toml)
+endif
 VERILOG_CORNER := typ_1p20V_25C
 EXTRACTED := $(ALL_CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/evtrak_%.lib)

@@ -7,7 +7,7 @@ namespace eval cells {
 # a cell with logic: each output pin and its function in Liberty syntax
 proc cells::logic {name outputs args} {
     variable table
-    dict set table $name [dict create class logic outputs $outputs settle_ns 2.0 {*}$args]
+    dict set table $name [dict create class logic outputs $outputs half_ns 2.0 {*}$args]
 }
 
 # a cell with no logic: tap or filler

@@ -157,7 +157,7 @@ proc char::logic_cell {cell description corner netlist run} {
             lappend inputs $port
         }
     }
-    set half [dict get $description settle_ns]
+    set half [dict get $description half_ns]
     set vdd [dict get $corner vdd]
 
     # leakage at every input vector

@@ -26,7 +26,7 @@ proc corners::read_file {path} {
         if {$text eq ""} {
             continue
         }
-        if {[regexp {^\[\[?([A-Za-z_.]+)\]\]?$} $text -> section]} {
+        if {[regexp {^\[\[?[A-Za-z_.]+\]\]?$} $text]} {
             if {$inside} {
                 lappend result [corners::checked $current $path]
             }
@@ -96,4 +96,16 @@ proc corners::find {path name} {
         }
     }
     error "corners: no corner $name in $path"
+}
+
+# print the corner names of a limits file, for make
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {
+        foreach corner [corners::read_file [lindex $argv 0]] {
+            puts [dict get $corner name]
+        }
+    } message]} {
+        puts stderr $message
+        exit 1
+    }
 }

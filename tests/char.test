@@ -345,8 +345,8 @@ test char-run-1.2 {a PDK_ROOT without the kit's models fails} -body {
 } -result {1 1}
 
 # The kit's mux2_1 gives a data input two side states of one sense. The grid is
-# cut to its four corners to keep the test short, and both states are run
-# there first, so the test knows which one is slower at each output edge.
+# cut to its four corners to keep the test short. The slower state of each edge
+# is worked out here from the screen's own ngspice logs, with no second run.
 test char-run-1.3 {the screen tabulates the slower side state of each output edge of a real mux} -setup {
     set saved [list $settings::slews $settings::loads]
     set settings::slews {0.01 0.4}
@@ -362,30 +362,31 @@ test char-run-1.3 {the screen tabulates the slower side state of each output edg
         dict set supply [char::vector_key $vector] -1e-12
     }
     set states [list {A1 0 S 0} {A1 1 S 0}]
+    set arc [dict create cell sg13g2_mux2_1 ports $ports corner $corner netlist $netlist \
+        pin A0 output X half 2.0 supply $supply run $run sense positive_unate]
+    set tables [lindex [char::tabulate $arc $states] 0]
 
-    # each state at the four corners, run directly
-    set direct [dict create]
-    foreach state $states {
-        dict set direct $state [char::run_arc [file join $run direct] sg13g2_mux2_1 $ports $corner \
-            $netlist A0 X positive_unate $state [char::grid] 2.0 $supply]
-    }
+    # mean delay of each screened state, rising output in window 1 and falling in window 2
     set expected [dict create]
-    foreach edge {rise fall} {
+    foreach {edge key} {rise d1 fall d2} {
         set slowest ""
         set slowest_mean ""
-        dict for {state figures} $direct {
-            set mean [expr {[tcl::mathop::+ {*}[char::column $figures delay_$edge]] / 4.0}]
-            if {$slowest eq "" || $mean > $slowest_mean} {
+        foreach state $states {
+            set log [file join $run arc_A0_X_[string map {" " ""} $state]_4 ngspice.log]
+            set in [open $log]
+            set points [spice::parse [read $in] $key 4]
+            close $in
+            set total 0.0
+            foreach point $points {
+                set total [expr {$total + [dict get $point $key]}]
+            }
+            if {$slowest eq "" || $total / 4.0 > $slowest_mean} {
                 set slowest $state
-                set slowest_mean $mean
+                set slowest_mean [expr {$total / 4.0}]
             }
         }
         dict set expected $edge $slowest
     }
-
-    set arc [dict create cell sg13g2_mux2_1 ports $ports corner $corner netlist $netlist \
-        pin A0 output X half 2.0 supply $supply run $run sense positive_unate]
-    set tables [lindex [char::tabulate $arc $states] 0]
     list [dict get $expected rise] [dict get $tables state_rise] \
         [dict get $expected fall] [dict get $tables state_fall]
 } -cleanup {
