@@ -23,10 +23,17 @@ LIBS := $(CORNERS:%=build/lib/evtrak_%.lib)
 VERILOG := $(ALL_CELLS:%=build/verilog/%.v)
 CHAR := $(addprefix char/,char.tcl settings.tcl corners.tcl logic.tcl cells.tcl spice.tcl measure.tcl screen.tcl)
 
-.PHONY: all cells lib views check test signoff pending clean
+# block flow
+BLOCK := build/block
+FLOW_HOME ?= /opt/orfs/flow
+PYTHON_EXE ?= python3
+TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+LAYER_MAP := $(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.map
+
+.PHONY: all cells lib block views check test signoff pending clean
 .DELETE_ON_ERROR:
 
-all: cells build/template/evt_site.lef lib
+all: cells build/template/evt_site.lef lib block
 
 cells: $(GDS) $(LEF)
 
@@ -70,6 +77,24 @@ $(VERILOG) &: build/lib/evtrak_$(VERILOG_CORNER).lib $(addprefix char/,verilog.t
 	tclsh char/verilog.tcl $< build/verilog
 
 lib: $(LIBS) $(VERILOG)
+
+# muxrow: netlist, place and route with the row check, then the merged GDS
+$(BLOCK)/muxrow.v $(BLOCK)/cells.tcl &: block/muxrow.tcl signoff/evtrak.toml $(LEF)
+	tclsh block/muxrow.tcl signoff/evtrak.toml build/lef $(BLOCK)
+
+$(BLOCK)/muxrow.odb $(BLOCK)/muxrow.def &: block/flow.tcl block/rows.tcl $(BLOCK)/muxrow.v $(BLOCK)/cells.tcl \
+		$(LEF) build/template/evt_site.lef build/lib/evtrak_typ_1p20V_25C.lib template/template.tcl
+	@mkdir -p build/log
+	@start=$$(date +%s); \
+	openroad -no_init -exit block/flow.tcl >build/log/block_flow.log 2>&1 || { tail -30 build/log/block_flow.log; exit 1; }; \
+	echo "block: muxrow placed and routed in $$(( $$(date +%s) - start )) s"
+	tclsh block/rows.tcl $(BLOCK)/muxrow.def build/lef $(BLOCK)/cells.tcl | tee $(BLOCK)/rows.txt; exit $${PIPESTATUS[0]}
+
+$(BLOCK)/muxrow.gds: block/merge.py $(BLOCK)/muxrow.def $(GDS) $(LEF)
+	$(PYTHON_EXE) block/merge.py --def $(BLOCK)/muxrow.def --map $(LAYER_MAP) --top muxrow --out $@ \
+		--lef $(TECH_LEF) --lef build/template/evt_site.lef $(LEF:%=--lef %) $(GDS:%=--gds %)
+
+block: $(BLOCK)/muxrow.gds
 
 # copy the rebuilt abstracts over the committed ones
 views: all

@@ -42,7 +42,8 @@ First review of the plan
      - high
      - GatPoly keeps 0.22 from the VDD edge.
      - template check rule ``poly_to_tie``; signoff ``abutment`` item
-       ``rows_3.36um``. The routed block is pending (``evtrak:routed``).
+       ``rows_3.36um``; signoff ``routed`` on ``muxrow``, whose flipped rows
+       put taps and inverters across shared rails.
    * - 4
      - P+ Activ 0.105 from a side edge fails pSD.c beside a tap or filler
        without the pSD band, and NW.c at a row end where NWell stops.
@@ -52,8 +53,9 @@ First review of the plan
        the end cell of every row.
      - template check rules ``nwell_side`` and ``psd_side``; tests
        ``generator-2.0`` and ``generator-2.1``; signoff ``drc`` on all five
-       cells, with ``evt_tap`` as tap and end cell. The block's row ends are
-       pending (``evtrak:routed``).
+       cells, with ``evt_tap`` as tap and end cell; signoff ``routed`` (kit
+       DRC of ``muxrow``, whose rows end in ``evt_tap``); the row check of
+       ``block/rows.tcl``, test ``block-2.4``.
    * - 5
      - The bare nMOS node's rising output settles near 70% of VDD, so no
        20/80 slew exists and its arcs cannot be matched.
@@ -219,6 +221,7 @@ showed no DRC marker apart from latch-up on tapless cells.
        1-site gap gave NW.b and pSD.b before the change too. A 3-site gap is
        clean.
      - low
-     - The block flow must fill every empty site with ``evt_fill_*``.
-     - pending (``release1:block:muxrow``, ``evtrak:routed``), whose DRC of
-       the routed GDS would show a gap
+     - The block flow fills every empty site with ``evt_fill_*``, and its row
+       check fails the build on any empty site.
+     - row check of ``block/rows.tcl`` in every ``make`` of the block, tests
+       ``block-2.2`` (a 1-site gap) and ``block-2.0``; signoff ``routed``

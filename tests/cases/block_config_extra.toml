@@ -1,0 +1,4 @@
+# a logic cell that muxrow does not use
+[library]
+cells = ["evt_inv_1", "evt_nand2_1", "evt_tap", "evt_fill_1", "evt_fill_2", "evt_fill_4"]
+tap = "evt_tap"

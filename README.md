@@ -13,7 +13,7 @@ bash .ci/setup
 make check
 ```
 
-`.ci/setup` installs the Debian packages that the build uses (Tcl, tcllib, make) and checks that the machine image provides Magic, KLayout, ngspice, Netgen, `signoff`, the IHP SG13G2 PDK under `$PDK_ROOT` and the klayout Python module in `$PYTHON_EXE`. `make check` builds and characterises every cell, runs the own tests (printing `N passed, N failed`), runs `signoff run signoff/evtrak.toml` whole and prints the pending list. CI runs both through `.ci/run`.
+`.ci/setup` installs the Debian packages that the build uses (Tcl, tcllib, make) and checks that the machine image provides Magic, KLayout, ngspice, Netgen, OpenROAD, `signoff`, the IHP SG13G2 PDK under `$PDK_ROOT`, the layer map of the ORFS ihp-sg13g2 platform under `$FLOW_HOME` and the klayout Python module in `$PYTHON_EXE`. `make check` builds and characterises every cell, places and routes the `muxrow` block, runs the own tests (printing `N passed, N failed`), runs `signoff run signoff/evtrak.toml` whole and prints the pending list. CI runs both through `.ci/run`.
 
 ## Tools
 
@@ -22,7 +22,9 @@ make check
 | Magic with the kit's tech file | cell layout, GDS and LEF |
 | ngspice with the kit's models | characterisation, described in `doc/characterisation.rst` |
 | KLayout and the kit's DRC deck | tests of the template against the kit's rules |
-| `signoff` | sign-off: DRC, abutment, LVS, extraction, LEF, originality, rebuilt views |
+| OpenROAD with the kit's technology LEF | the `muxrow` block flow, described in `doc/block.rst` |
+| KLayout Python with the layer map of the ORFS ihp-sg13g2 platform | the routed block's GDS |
+| `signoff` | sign-off: DRC, abutment, LVS, extraction, LEF, originality, Liberty and its arcs, logic, the routed block, rebuilt views |
 | Tcl with tcllib and tcltest | template check, generators, characteriser, tests |
 
 ## Layout of the repository
@@ -32,19 +34,21 @@ make check
 | `template/` | `template.tcl` (every template number), `check.tcl` (the numbers against the kit's rule values), `site_lef.tcl` and the generated `evt_site.lef` |
 | `cells/` | one Magic Tcl generator and one hand-written SPICE schematic for each cell, and the shared drawing procedures in `common.tcl` |
 | `char/` | the characteriser, the Liberty writer and the Verilog generator |
+| `block/` | the `muxrow` netlist generator, the OpenROAD flow, the row check and the GDS merge |
 | `lef/` | committed LEF abstracts, written by Magic and compared with the rebuilt ones at sign-off |
 | `lib/` | committed Liberty files, one per corner, written by `char/liberty.tcl` |
 | `verilog/` | committed Verilog models, written by `char/verilog.tcl` from the typical Liberty file |
 | `signoff/` | sign-off configuration, the locked limits file and the pending list |
 | `tests/` | tcltest files, the project's own test inputs in `tests/cases/`, and deliberate test bugs in `tests/faults/` |
-| `doc/` | the row template guide and the design review table |
+| `doc/` | the row template guide, the characterisation and block guides, and the design review table |
 
 ## Make targets
 
 | Target | Action |
 |---|---|
-| `make` | draws every cell into `build/gds/` and `build/lef/`, writes the site LEF, extracts the cells and characterises them |
+| `make` | draws every cell into `build/gds/` and `build/lef/`, writes the site LEF, extracts and characterises the cells, and routes the block |
 | `make lib` | the Liberty files in `build/lib/` and the Verilog models in `build/verilog/` |
+| `make block` | places and routes `muxrow` into `build/block/` and merges its GDS |
 | `make test` | runs the own tests |
 | `make signoff` | runs `signoff run signoff/evtrak.toml` |
 | `make check` | own tests, then sign-off, then the pending list |
