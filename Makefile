@@ -25,7 +25,9 @@ CHAR := $(addprefix char/,char.tcl settings.tcl corners.tcl logic.tcl cells.tcl 
 
 # block flow
 BLOCK := build/block
-FLOW_HOME ?= /opt/orfs/flow
+ifeq ($(FLOW_HOME),)
+$(error FLOW_HOME must name the OpenROAD-flow-scripts flow folder, for the ihp-sg13g2 layer map)
+endif
 PYTHON_EXE ?= python3
 TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 LAYER_MAP := $(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.map

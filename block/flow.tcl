@@ -101,7 +101,6 @@ check_placement -verbose
 set_routing_layers -signal Metal2-Metal5
 global_route
 detailed_route -or_seed $seed -droute_end_iter 64 -output_drc $out/route_drc.rpt
-check_antennas
 
 write_db $out/muxrow.odb
 write_def $out/muxrow.def

@@ -93,7 +93,8 @@ typical Liberty file, and then works as follows.
    2-site gap breaks NW.b.
 7. Signals are routed on Metal2 to Metal5, and Metal1 is left to the cells.
    The detailed router stops after 64 iterations and uses seed 1, with one
-   thread, so the result repeats.
+   thread, so the result repeats. Antennas are not checked on the block,
+   neither here nor by signoff's ``routed``.
 
 Row check
 ---------
@@ -118,7 +119,8 @@ of a two-row case against a count of its sites.
 Size
 ----
 
-From the ``make check`` run of this change on two cores (``taskset -c 0,1``):
+From ``.ci/run`` on a clean clone of this change, pinned to two cores with
+``taskset -c 0,1``:
 
 .. list-table::
    :header-rows: 1
@@ -140,13 +142,15 @@ From the ``make check`` run of this change on two cores (``taskset -c 0,1``):
      - 100 um of wire (84 um on Metal2, 16 um on Metal3), 35 vias, no
        violation left by the detailed router
    * - flow time
-     - 2 s for ``block/flow.tcl``
+     - 1 s for ``block/flow.tcl`` (2 s in a ``make check`` run on the same
+       cores)
 
-Two further runs of the same flow, not part of CI, show its range. With
+Three further runs of the same flow, not part of CI, show its range. With
 ``BLOCK_UTILISATION=80`` the detailed router finished with no violation (61.5%
 of the core for logic cells), and with 90 detailed placement failed (DPL-0036). With
 ``BLOCK_UTILISATION=5`` the core grew to 76.80 x 40.32 um with three taps
 between the row ends in each of its 12 rows. That block passed the row check,
 and ``signoff run --only routed`` on a copy of ``signoff/evtrak.toml`` pointed
-at it passed DRC and LVS, so taps inside a row abut the inverters and fillers
-cleanly.
+at it passed DRC and LVS. In that block two taps between the row ends abut an
+inverter (``TAP_4`` after ``out_6``, ``in_2`` after ``TAP_5``), and the others
+abut fillers.

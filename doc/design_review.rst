@@ -43,7 +43,8 @@ First review of the plan
      - GatPoly keeps 0.22 from the VDD edge.
      - template check rule ``poly_to_tie``; signoff ``abutment`` item
        ``rows_3.36um``; signoff ``routed`` on ``muxrow``, whose flipped rows
-       put taps and inverters across shared rails.
+       share their rails (in this block a tap faces only taps across a
+       rail).
    * - 4
      - P+ Activ 0.105 from a side edge fails pSD.c beside a tap or filler
        without the pSD band, and NW.c at a row end where NWell stops.
