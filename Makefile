@@ -4,7 +4,7 @@ SHELL := /bin/bash
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-CELLS := evt_inv_1 evt_tap
+CELLS := evt_inv_1 evt_tgsel_1 evt_tap
 FILLS := evt_fill_1 evt_fill_2 evt_fill_4
 ALL_CELLS := $(CELLS) $(FILLS)
 
@@ -32,7 +32,7 @@ PYTHON_EXE ?= python3
 TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 LAYER_MAP := $(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.map
 
-.PHONY: all cells lib block views check test signoff pending clean
+.PHONY: all cells lib block compare views check test signoff pending clean
 .DELETE_ON_ERROR:
 
 all: cells build/template/evt_site.lef lib block
@@ -97,6 +97,21 @@ $(BLOCK)/muxrow.gds: block/merge.py $(BLOCK)/muxrow.def $(GDS) $(LEF)
 		--lef $(TECH_LEF) --lef build/template/evt_site.lef $(LEF:%=--lef %) $(GDS:%=--gds %)
 
 block: $(BLOCK)/muxrow.gds
+
+# evt_tgsel_1 against the kit's mux2_1 at the typical corner, outside make all
+COMPARE := build/compare/typ_1p20V_25C
+KIT_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
+
+$(COMPARE)/sg13g2_mux2_1.dict: $(CHAR) signoff/evtrak.limits.toml
+	@mkdir -p build/log
+	signoff extract signoff/evtrak.toml sg13g2_mux2_1 >build/log/extract_kit.log 2>&1 || { cat build/log/extract_kit.log; exit 1; }
+	tclsh char/char.tcl sg13g2_mux2_1 typ_1p20V_25C -netlist build/extracted/sg13g2_mux2_1.spice \
+		-lef $(KIT_LEF) -out $@ -run $(COMPARE)/sg13g2_mux2_1 >build/log/char/sg13g2_mux2_1_compare.log 2>&1 \
+		|| { tail -20 build/log/char/sg13g2_mux2_1_compare.log; exit 1; }
+
+compare: build/char/typ_1p20V_25C/evt_tgsel_1.dict $(COMPARE)/sg13g2_mux2_1.dict char/compare.tcl
+	tclsh char/compare.tcl build/char/typ_1p20V_25C/evt_tgsel_1.dict A0 Y \
+		$(COMPARE)/sg13g2_mux2_1.dict A0 X 2 3 | tee $(COMPARE)/evt_tgsel_1.txt; exit $${PIPESTATUS[0]}
 
 # copy the rebuilt abstracts over the committed ones
 views: all

@@ -26,6 +26,7 @@ proc cells::get {name} {
 
 # combinational cells
 cells::logic evt_inv_1 {Y "!A"}
+cells::logic evt_tgsel_1 {Y "!((S&A1)|(!S&A0))"}
 
 # cells with no logic
 cells::physical evt_tap    tap
@@ -35,3 +36,4 @@ cells::physical evt_fill_4 filler
 
 # nearest kit cells, characterised the same way for comparison
 cells::logic sg13g2_inv_1 {Y "!A"}
+cells::logic sg13g2_mux2_1 {X "(S&A1)|(!S&A0)"}

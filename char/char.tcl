@@ -99,47 +99,85 @@ proc char::column {figures key} {
     return $result
 }
 
-# tables of one arc from the slowest of its side states, per output edge
-# returns the tables and the figures of one full run
+# the tables of one state's full run, for the given edges
+proc char::edge_tables {figures edges} {
+    set result [dict create]
+    foreach edge $edges {
+        foreach key [list delay_$edge slew_$edge energy_$edge] {
+            dict set result $key [char::column $figures $key]
+        }
+    }
+    return $result
+}
+
+# tables of one arc and sense: the slowest side state of each output edge
+# without when, and the fastest state with its own when where the screen finds
+# it far enough ahead; returns default, own, screen, figures and runs
 proc char::tabulate {arc states} {
     set run_arc [list char::run_arc [dict get $arc run] [dict get $arc cell] [dict get $arc ports] \
         [dict get $arc corner] [dict get $arc netlist] [dict get $arc pin] [dict get $arc output] \
         [dict get $arc sense]]
     set half [dict get $arc half]
     set supply [dict get $arc supply]
+    if {![llength $states]} {
+        error "char: [dict get $arc pin] to [dict get $arc output] has no side state"
+    }
 
     # screen at the four table corners where there is a choice
     set chosen [dict create rise [lindex $states 0] fall [lindex $states 0]]
+    set own {}
+    set screen {}
     if {[llength $states] > 1} {
         set corners [screen::corner_points $settings::slews $settings::loads]
         set screened [dict create]
         foreach state $states {
             dict set screened $state [{*}$run_arc $state $corners $half $supply]
         }
+        set screen [dict create states $states]
         foreach edge {rise fall} {
             set delays [dict create]
             dict for {state figures} $screened {
                 dict set delays $state [char::column $figures delay_$edge]
             }
-            dict set chosen $edge [screen::slowest $delays]
+            set decision [screen::decide $delays]
+            dict set screen $edge $decision
+            dict with decision {
+                dict set chosen $edge $slowest
+                if {$split && $fastest ni $own} {
+                    lappend own $fastest
+                }
+                puts [format "  screen: %s to %s %s, %s output, slowest %s %.1f ps, fastest %s %.1f ps, gap %.1f ps %.1f%%, %s" \
+                    [dict get $arc pin] [dict get $arc output] [dict get $arc sense] $edge \
+                    [logic::when $slowest] [expr {[dict get $means $slowest] * 1000.0}] \
+                    [logic::when $fastest] [expr {[dict get $means $fastest] * 1000.0}] \
+                    $gap_ps $gap_pct [expr {$split ? "when table" : "no when table"}]]
+            }
         }
+        dict set screen when [lmap state $own {logic::when $state}]
     }
 
-    # full tables, one run per chosen state
-    set tables [dict create]
+    # full tables, one run per state
     set runs [dict create]
-    foreach edge {rise fall} {
-        set state [dict get $chosen $edge]
+    foreach state [concat [dict values $chosen] $own] {
         if {![dict exists $runs $state]} {
             dict set runs $state [{*}$run_arc $state [char::grid] $half $supply]
         }
-        set figures [dict get $runs $state]
-        dict set tables state_$edge $state
-        foreach key [list delay_$edge slew_$edge energy_$edge] {
-            dict set tables $key [char::column $figures $key]
-        }
     }
-    return [list $tables $figures]
+    set default [dict create when "" conditions [lmap state $states {logic::when $state}]]
+    foreach edge {rise fall} {
+        set state [dict get $chosen $edge]
+        dict set default state_$edge $state
+        set default [dict merge $default [char::edge_tables [dict get $runs $state] $edge]]
+    }
+    set own_tables {}
+    foreach state $own {
+        set when [logic::when $state]
+        lappend own_tables [dict merge \
+            [dict create when $when conditions [list $when] state_rise $state state_fall $state] \
+            [char::edge_tables [dict get $runs $state] {rise fall}]]
+    }
+    return [dict create default $default own $own_tables screen $screen \
+        figures [dict get $runs [dict get $chosen fall]] runs $runs]
 }
 
 # characterise one logic cell at one corner
@@ -174,6 +212,7 @@ proc char::logic_cell {cell description corner netlist run} {
 
     # arcs: screen the side states of each input and sense, tabulate the slowest
     set arcs {}
+    set screens {}
     set capacitance [dict create]
     dict for {output function} [dict get $description outputs] {
         foreach pin $inputs {
@@ -189,12 +228,21 @@ proc char::logic_cell {cell description corner netlist run} {
                 pin $pin output $output half $half supply $supply run $run]
             dict for {sense states} $by_sense {
                 dict set arc sense $sense
-                lassign [char::tabulate $arc $states] tables figures
-                lappend arcs [dict create output $output pin $pin sense $sense {*}$tables]
+                set tabulated [char::tabulate $arc $states]
+                foreach tables [concat [list [dict get $tabulated default]] [dict get $tabulated own]] {
+                    lappend arcs [dict create output $output pin $pin sense $sense {*}$tables]
+                }
+                if {[dict size [dict get $tabulated screen]]} {
+                    lappend screens [dict create output $output pin $pin sense $sense \
+                        {*}[dict get $tabulated screen]]
+                }
 
-                # input charge over the whole table, stated at one point
-                foreach edge {rise fall} {
-                    dict lappend capacitance ${edge}_$pin {*}[char::column $figures cap_$edge]
+                # input charge over every full run, stated at one point
+                set figures [dict get $tabulated figures]
+                dict for {state run_figures} [dict get $tabulated runs] {
+                    foreach edge {rise fall} {
+                        dict lappend capacitance ${edge}_$pin {*}[char::column $run_figures cap_$edge]
+                    }
                 }
                 if {![dict exists $capacitance stated_$pin]} {
                     lassign $settings::capacitance_point row column
@@ -223,7 +271,7 @@ proc char::logic_cell {cell description corner netlist run} {
     }
 
     return [dict create inputs $pins outputs [dict get $description outputs] \
-        leakage $leakage arcs $arcs]
+        leakage $leakage arcs $arcs screens $screens]
 }
 
 # characterise a cell at a corner and write its figures as a Tcl dict

@@ -75,9 +75,16 @@ proc liberty::header {out corner} {
     puts $out "    voltage : [liberty::number [dict get $corner vdd]];"
     puts $out "  \}"
     puts $out "  default_operating_conditions : $name;"
-    foreach {kind template} {lu_table_template delay_5x5 power_lut_template energy_5x5} {
+
+    # write the table templates
+    # The power template names its transition axis input_transition_time, as Liberty
+    # defines it, because report_power in OpenSTA stops on input_net_transition.
+    foreach {kind template axis} {
+        lu_table_template delay_5x5 input_net_transition
+        power_lut_template energy_5x5 input_transition_time
+    } {
         puts $out "  $kind ($template) \{"
-        puts $out "    variable_1 : input_net_transition;"
+        puts $out "    variable_1 : $axis;"
         puts $out "    variable_2 : total_output_net_capacitance;"
         puts $out "    index_1 (\"[liberty::numbers $settings::slews]\");"
         puts $out "    index_2 (\"[liberty::numbers $settings::loads]\");"
@@ -96,6 +103,39 @@ proc liberty::physical_cell {out result} {
         puts $out "    is_filler_cell : true;"
     }
     puts $out "  \}"
+}
+
+# check that an arc of a figures file has every key the writer reads
+proc liberty::check_arc {arc} {
+    if {[catch {dict size $arc}]} {
+        error "liberty: cannot read arc '$arc'"
+    }
+    foreach key {output pin sense when conditions delay_rise slew_rise energy_rise delay_fall slew_fall energy_fall} {
+        if {![dict exists $arc $key]} {
+            error "liberty: arc [expr {[dict exists $arc pin] ? [dict get $arc pin] : "?"}] has no $key"
+        }
+    }
+    if {[dict get $arc sense] ni {positive_unate negative_unate}} {
+        error "liberty: arc [dict get $arc pin] has sense '[dict get $arc sense]'"
+    }
+}
+
+# a when that holds in any of several states, each given as a when
+proc liberty::any_of {conditions} {
+    if {![llength $conditions]} {
+        error "liberty: no state to name in a when"
+    }
+    set terms {}
+    foreach condition $conditions {
+        if {$condition eq ""} {
+            error "liberty: an empty state among {$conditions}"
+        }
+        if {[llength $conditions] > 1 && [regexp {[&|^]} $condition]} {
+            set condition "($condition)"
+        }
+        lappend terms $condition
+    }
+    return [join $terms |]
 }
 
 # a combinational cell with its leakage, pins, arcs and energies
@@ -131,24 +171,55 @@ proc liberty::logic_cell {out result} {
     }
 
     dict for {output function} [dict get $result outputs] {
+        set arcs {}
+        set senses [dict create]
+        foreach arc [dict get $result arcs] {
+            liberty::check_arc $arc
+            if {[dict get $arc output] eq $output} {
+                lappend arcs $arc
+                dict set senses [dict get $arc pin] [dict get $arc sense] 1
+            }
+        }
+
         puts $out "    pin ($output) \{"
         puts $out "      direction : output;"
         puts $out "      function : \"$function\";"
         puts $out "      max_capacitance : [liberty::number [lindex $settings::loads end]];"
-        foreach arc [dict get $result arcs] {
-            if {[dict get $arc output] ne $output} {
-                continue
+        set timings [dict create]
+        set powers [dict create]
+        foreach arc $arcs {
+            set pin [dict get $arc pin]
+            set when [dict get $arc when]
+            set sense [dict get $arc sense]
+            if {[dict exists $timings $pin $sense $when]} {
+                error "liberty: [dict get $result cell] $output has two $sense arcs from $pin when \"$when\""
             }
+            dict set timings $pin $sense $when 1
             puts $out "      timing () \{"
-            puts $out "        related_pin : \"[dict get $arc pin]\";"
-            puts $out "        timing_sense : [dict get $arc sense];"
+            puts $out "        related_pin : \"$pin\";"
+            if {$when ne ""} {
+                puts $out "        when : \"$when\";"
+            }
+            puts $out "        timing_sense : $sense;"
             puts $out "        timing_type : combinational;"
             foreach {group key} {cell_rise delay_rise rise_transition slew_rise cell_fall delay_fall fall_transition slew_fall} {
                 liberty::table $out 4 $group delay_5x5 [dict get $arc $key]
             }
             puts $out "      \}"
+
+            # energy of a pin with arcs of both senses goes by the states of each sense
+            if {$when eq "" && [dict size [dict get $senses $pin]] > 1} {
+                set when [liberty::any_of [dict get $arc conditions]]
+            }
+            if {[dict exists $powers $pin $when]} {
+                error "liberty: [dict get $result cell] $output has two internal_power groups for $pin when \"$when\""
+            }
+            dict set powers $pin $when 1
             puts $out "      internal_power () \{"
-            puts $out "        related_pin : \"[dict get $arc pin]\";"
+            puts $out "        related_pin : \"$pin\";"
+            if {$when ne ""} {
+                puts $out "        when : \"$when\";"
+            }
             foreach {group key} {rise_power energy_rise fall_power energy_fall} {
                 liberty::table $out 4 $group energy_5x5 [dict get $arc $key]
             }

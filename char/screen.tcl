@@ -2,30 +2,98 @@
 
 namespace eval screen {}
 
-# the slowest of several side states, by their mean delay at the screened points
-# delays is a dict of state to a list of delays; ties go to the first state
-proc screen::slowest {delays} {
+# check the screened delays of one state
+proc screen::check {state values} {
+    if {![llength $values]} {
+        error "screen: state {$state} has no delay"
+    }
+    foreach value $values {
+        if {![string is double -strict $value] || [regexp -nocase {inf|nan} $value]} {
+            error "screen: state {$state} has delay '$value'"
+        }
+    }
+}
+
+# mean delay of each side state at the screened points
+# delays is a dict of state to a list of delays
+proc screen::means {delays} {
     if {![dict size $delays]} {
         error "screen: no side state to choose from"
     }
+    set result [dict create]
+    dict for {state values} $delays {
+        screen::check $state $values
+        dict set result $state [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+    }
+    return $result
+}
+
+# the slowest of several side states, by mean delay; ties go to the first state
+proc screen::slowest {delays} {
     set best ""
     set best_mean ""
-    dict for {state values} $delays {
-        if {![llength $values]} {
-            error "screen: state {$state} has no delay"
-        }
-        foreach value $values {
-            if {![string is double -strict $value]} {
-                error "screen: state {$state} has delay '$value'"
-            }
-        }
-        set mean [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+    dict for {state mean} [screen::means $delays] {
         if {$best_mean eq "" || $mean > $best_mean} {
             set best $state
             set best_mean $mean
         }
     }
     return $best
+}
+
+# the fastest of several side states, by mean delay; ties go to the first state
+proc screen::fastest {delays} {
+    set best ""
+    set best_mean ""
+    dict for {state mean} [screen::means $delays] {
+        if {$best_mean eq "" || $mean < $best_mean} {
+            set best $state
+            set best_mean $mean
+        }
+    }
+    return $best
+}
+
+# gap between the slowest and the fastest state, point by point
+# returns the largest gap in ps and in percent of the slowest delay, and
+# split 1 where one point is past both thresholds of settings.tcl
+proc screen::gap {slow fast} {
+    screen::check slowest $slow
+    screen::check fastest $fast
+    if {[llength $slow] != [llength $fast]} {
+        error "screen: [llength $slow] slowest and [llength $fast] fastest delays"
+    }
+    set largest_ps ""
+    set largest_pct ""
+    set split 0
+    foreach slow_delay $slow fast_delay $fast {
+        set gap [expr {$slow_delay - $fast_delay}]
+
+        # take the share of the magnitude, because a slow input edge can give a negative delay
+        set reference [expr {abs($slow_delay)}]
+        set pct [expr {$reference > 0 ? 100.0 * $gap / $reference : ($gap > 0 ? Inf : 0.0)}]
+        if {$gap > $settings::split_ns && 100.0 * $gap > $settings::split_pct * $reference} {
+            set split 1
+        }
+        if {$largest_ps eq "" || $gap * 1000.0 > $largest_ps} {
+            set largest_ps [expr {$gap * 1000.0}]
+        }
+        if {$largest_pct eq "" || $pct > $largest_pct} {
+            set largest_pct $pct
+        }
+    }
+    return [dict create ps $largest_ps pct $largest_pct split $split]
+}
+
+# choice of one output edge: the slowest and fastest state, their gap, and
+# whether the fastest gets a when table
+proc screen::decide {delays} {
+    set slowest [screen::slowest $delays]
+    set fastest [screen::fastest $delays]
+    set gap [screen::gap [dict get $delays $slowest] [dict get $delays $fastest]]
+    return [dict create means [screen::means $delays] slowest $slowest fastest $fastest \
+        gap_ps [dict get $gap ps] gap_pct [dict get $gap pct] \
+        split [expr {$fastest ne $slowest && [dict get $gap split]}]]
 }
 
 # the four corner points of the table

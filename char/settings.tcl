@@ -19,6 +19,10 @@ namespace eval settings {
     # an output must end each half period within this share of its rail
     variable settle_pct 2.0
 
+    # gap to the slowest state, in percent and ns, past which the fastest gets a when table
+    variable split_pct 5.0
+    variable split_ns  0.002
+
     # table point (1-based) whose delays the Verilog specify block carries
     variable verilog_point {2 2}
 

@@ -44,18 +44,31 @@ proc verilog::cell_model {cell source} {
                 lappend lines "    assign $pin_name = [verilog::expression $function];"
 
                 # slowest delay of each output edge over the arcs of a related pin
+                # Tables with a when hold a faster side state, so only those without one count.
                 set delays [dict create]
+                set related_pins {}
                 foreach timing [libread::groups $pin timing] {
                     set related [libread::attribute $timing related_pin]
+                    if {$related ni $related_pins} {
+                        lappend related_pins $related
+                    }
                     foreach edge {rise fall} {
                         set table [libread::groups $timing cell_$edge]
                         if {[llength $table] != 1} {
                             error "verilog: $name $related to $pin_name has [llength $table] cell_$edge tables"
                         }
                         set value [verilog::table_point [lindex $table 0]]
+                        if {[libread::attribute $timing when ""] ne ""} {
+                            continue
+                        }
                         if {![dict exists $delays $related $edge] || $value > [dict get $delays $related $edge]} {
                             dict set delays $related $edge $value
                         }
+                    }
+                }
+                foreach related $related_pins {
+                    if {![dict exists $delays $related]} {
+                        error "verilog: $name $related to $pin_name has no timing without when"
                     }
                 }
                 dict for {related edges} $delays {

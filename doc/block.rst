@@ -6,9 +6,10 @@ route. It will become an 8-bit, 4-input bus multiplexer built from both mux4
 styles, with select buffers, an XOR2 parity tree, two tri-state drivers on one
 shared bus and tie cells. Each cell issue adds its cells, so that the block
 always uses every row cell of ``signoff/evtrak.toml``, which signoff's
-``routed`` check requires. With the cells drawn so far it is the data-buffer
-stage of that multiplexer: every data bit passes two ``evt_inv_1``, and taps
-and fillers complete the rows.
+``routed`` check requires. With the cells drawn so far it is the first selector
+stage of that multiplexer: every bit of two data words passes an ``evt_inv_1``,
+because a pass cell's data input must be driven, and one ``evt_tgsel_1`` per
+bit selects between them. Taps and fillers complete the rows.
 
 .. list-table::
    :header-rows: 1
@@ -17,12 +18,15 @@ and fillers complete the rows.
    * - Port
      - Direction
      - Function
-   * - ``d[7:0]``
+   * - ``a[7:0]``, ``b[7:0]``
      - input
-     - data bits, each into an ``evt_inv_1``
+     - data words, each bit into an ``evt_inv_1``
+   * - ``s``
+     - input
+     - select, to the S input of all eight ``evt_tgsel_1``
    * - ``y[7:0]``
      - output
-     - ``d`` through two inverters
+     - ``s ? b : a``, from the inverting selectors
    * - ``VDD``, ``VSS``
      - supply
      - vertical Metal4 straps, joined to the Metal1 rails of every row

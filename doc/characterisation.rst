@@ -121,11 +121,59 @@ Side states
 For each input and output, the characteriser lists the states of the other
 inputs in which the input switches the output, and groups them by sense
 (positive or negative unate). A select input of a mux therefore gets two arcs.
+An inverter has one state, so no screen runs for it.
+
 When a group holds more than one state, each state is first run at the four
-corner points of the table, and the state with the largest mean delay is run
-over all 25 points, separately for each output edge. Its tables carry no
-``when``, because signoff's ``arcs`` check requires the tables without ``when``
-to hold the slowest state. An inverter has one state, so no screen runs for it.
+corner points of the table. For each output edge, the state with the largest
+mean delay over those points is the slowest, and the state with the least mean
+delay is the fastest (on a tie, the first state listed). The slowest state is
+run over all 25 points, and its tables carry no ``when``, because signoff's
+``arcs`` check requires the tables without ``when`` to hold the slowest state.
+
+The fastest state gets a timing group of its own, with a ``when`` that names
+its side inputs (for example ``!A1&!S``), if at one of the four points its
+delay is shorter than the slowest state's by both of the following gaps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gap
+     - Value
+   * - Share of the slowest state's delay
+     - more than 5%
+   * - Absolute
+     - more than 2 ps
+
+That state is then run over all 25 points, and its group holds the delay,
+transition and energy of both output edges. If the two edges pick the same
+fastest state, one ``when`` group serves both. If they pick different states
+and both pass, each gets its own group. The Verilog ``specify`` delays are read
+from the groups without ``when`` only. The thresholds are ``split_pct`` and
+``split_ns`` in ``char/settings.tcl``. At typ_1p20V_25C, ``sg13g2_mux2_1``
+gets one ``when`` table, for A1 in state ``!A0&S``, whose falling output beat
+the slowest state by up to 12.3 ps and 6.8%.
+
+The log shows each decision, with the slowest and fastest state, their mean
+delays and their largest gap in ps and percent. The ``screens`` entry of the
+cell's ``.dict`` keeps the screened states, the mean delay of each state per
+edge, the decision and the list of ``when`` tables, so you can count the
+``when`` tables of a library from the figures alone.
+
+Internal power follows the timing groups, so that no two ``internal_power``
+groups of an output share both their related pin and their ``when``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - ``when`` of its ``internal_power``
+   * - Default table of a pin with one sense
+     - none
+   * - Default table of a pin with arcs of both senses
+     - the states of that sense, joined with ``|`` (``!A0&A1`` and ``A0&!A1``
+       for the select input of ``sg13g2_mux2_1``)
+   * - ``when`` table
+     - the same ``when`` as its timing group
 
 Verilog models
 --------------
@@ -161,5 +209,6 @@ Run time
 --------
 
 On 2 cores (``taskset -c 0,1 make -j2 lib`` after removing ``build/char``,
-``build/lib`` and ``build/verilog``) the three corners took 2.4 s. That was 6
-ngspice runs and 75 table points, all of them ``evt_inv_1``.
+``build/lib`` and ``build/verilog``) the three corners took 47 s. That was 37
+ngspice runs and 523 points, 448 of them ``evt_tgsel_1``, whose corners
+took 21.7 s to 23.2 s each.

@@ -85,10 +85,11 @@ First review of the plan
      - high
      - Side states are screened at the four table corners and only the
        slowest is tabulated, one ngspice process per arc.
-     - ``char/screen.tcl`` with tests ``char-screen-1.0`` to ``1.5``; signoff
-       ``arcs``. Only ``evt_inv_1`` is characterised so far, and it has one
-       state, so the screen first runs with ``evt_tgsel_1``
-       (``release1:cell:evt_tgsel_1``). CI wall time is logged by ``.ci/run``
+     - ``char/screen.tcl`` with tests ``char-screen-1.0`` to ``1.5``,
+       ``char-run-1.3`` and ``char-run-1.4`` (the kit's mux2_1); signoff
+       ``arcs``. The screen runs on the data inputs of ``evt_tgsel_1``, whose
+       corner takes 16 screened and 125 or 150 tabulated points in 22 to 23 s on two
+       cores. CI wall time is logged by ``.ci/run``
    * - 9
      - Signoff's ``abutment`` lays at most 500 junctions outside a release,
        against 900 ordered, flipped pairs of the 15 row cells.
@@ -111,7 +112,9 @@ First review of the plan
        the 1.44 um of 3 sites, and a 4-site cell was 18.5% larger than the
        kit's (case V2 below), so its PFET is one finger of 0.95 um.
      - signoff ``lvs`` item ``evt_inv_1`` (0.74 and 0.95 um). No drawn cell
-       has a device wider than a band yet, so the two-finger rule is first
+       has a device wider than a band yet (``evt_tgsel_1`` keeps its output
+       pMOS at one finger of 0.95 um, because two fingers of 0.56 um shortened
+       its slowest data arc by 5% for one more site), so the two-finger rule is first
        exercised by a later cell (``release1:cell:evt_buf_1``,
        ``release1:cell:evt_ebufn_1``) and the kit comparison
        (``release1:compare:kit_cells``).
@@ -156,10 +159,14 @@ Second review of the plan
      - Separate select arcs by sense, with ``when`` tables for the fastest
        and slowest states per output edge where they differ by more than 5%
        and 2 ps.
-     - The characteriser splits arcs by sense and tabulates the slowest
-       state without ``when``. The ``when`` tables of the fastest state come
-       with the first select cells (``release1:cell:evt_tgsel_1``,
-       ``release1:cell:evt_nsel_1``).
+     - The characteriser splits arcs by sense, tabulates the slowest state
+       without ``when``, and gives the fastest state a ``when`` table where
+       at one screened point it is more than 5% and 2 ps quicker (tests
+       ``char-screen-2.*`` and ``3.*``, ``char-tabulate-1.*``,
+       ``char-liberty-2.*``, ``char-run-1.4``). In ``evt_tgsel_1`` each
+       select sense has one state, and the two states of each data input
+       differ by less than 0.1 ps, so it has no ``when`` table. The select
+       arcs of ``evt_nsel_1`` are pending (``release1:cell:evt_nsel_1``).
    * - R3
      - NWell stopped at the cell edge, so a cell with P+ Activ 0.105 from the
        edge failed NW.c alone, and an abutment deck that subtracts markers a

@@ -73,7 +73,9 @@ Wells, implants and devices
      - Act.b across the shared rail, pSD.c at the top
    * - Gate contacts
      - Cont on GatPoly within y = 1.45 to 1.79
-     - Cnt.e (0.14) to Activ, and input pins land on track 4
+     - Cnt.e (0.14) to Activ that fills the gate bands, and input pins land on
+       track 4; a contact may lie outside the band where the Activ beside it
+       is narrower and Cnt.e still holds (``evt_tgsel_1``)
 
 The NWell and pSD bands reach 0.21 past both side edges of every cell, taps and
 fillers included. A cell is therefore clean in the kit's DRC on its own, apart

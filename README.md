@@ -33,14 +33,15 @@ make check
 |---|---|
 | `template/` | `template.tcl` (every template number), `check.tcl` (the numbers against the kit's rule values), `site_lef.tcl` and the generated `evt_site.lef` |
 | `cells/` | one Magic Tcl generator and one hand-written SPICE schematic for each cell, and the shared drawing procedures in `common.tcl` |
-| `char/` | the characteriser, the Liberty writer and the Verilog generator |
+| `char/` | the characteriser, the Liberty writer, the Verilog generator and the comparison with kit cells |
+| `sizing/` | the schematic-level sizing sweep of `evt_tgsel_1`, described in `doc/selectors.rst` |
 | `block/` | the `muxrow` netlist generator, the OpenROAD flow, the row check and the GDS merge |
 | `lef/` | committed LEF abstracts, written by Magic and compared with the rebuilt ones at sign-off |
 | `lib/` | committed Liberty files, one per corner, written by `char/liberty.tcl` |
 | `verilog/` | committed Verilog models, written by `char/verilog.tcl` from the typical Liberty file |
 | `signoff/` | sign-off configuration, the locked limits file and the pending list |
 | `tests/` | tcltest files, the project's own test inputs in `tests/cases/`, and deliberate test bugs in `tests/faults/` |
-| `doc/` | the row template guide, the characterisation and block guides, and the design review table |
+| `doc/` | the row template guide, the selector guide, the characterisation and block guides, and the design review table |
 
 ## Make targets
 
@@ -53,5 +54,6 @@ make check
 | `make signoff` | runs `signoff run signoff/evtrak.toml` |
 | `make check` | own tests, then sign-off, then the pending list |
 | `make views` | copies the rebuilt LEF, Liberty and Verilog files over the committed ones |
+| `make compare` | characterises the kit's `sg13g2_mux2_1` at the typical corner and compares `evt_tgsel_1` with it (not part of `make check`) |
 
 After a change to a generator, the template, a schematic or the characteriser, run `make views` and commit the LEF, Liberty and Verilog files, because sign-off fails when a committed view differs from the rebuilt one.
