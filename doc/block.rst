@@ -133,23 +133,23 @@ From ``.ci/run`` on a clean clone of this change, pinned to two cores with
    * - Figure
      - Value
    * - core
-     - 13.92 x 10.08 um (140.3 um2), 3 rows of 29 sites
+     - 20.64 x 16.80 um (346.8 um2), 5 rows of 43 sites
    * - die
-     - 20.64 x 16.80 um
+     - 27.36 x 23.52 um
    * - logic cells
-     - 16 ``evt_inv_1`` (77.4 um2)
+     - 16 ``evt_inv_1`` and 8 ``evt_tgsel_1`` (206.4 um2)
    * - taps and fillers
-     - 6 ``evt_tap`` (19.4 um2), 11 fillers
+     - 10 ``evt_tap`` (32.3 um2), 25 fillers
    * - utilisation
-     - 55.2% of the core for logic cells, 69.0% with the taps
+     - 59.5% of the core for logic cells, 68.8% with the taps
    * - routing
-     - 100 um of wire (84 um on Metal2, 16 um on Metal3), 35 vias, no
+     - 296 um of wire (168 um on Metal2, 128 um on Metal3), 110 vias, no
        violation left by the detailed router
    * - flow time
-     - 1 s for ``block/flow.tcl`` (2 s in a ``make check`` run on the same
-       cores)
+     - 1 s for ``block/flow.tcl``
 
-Three further runs of the same flow, not part of CI, show its range. With
+Three further runs of the same flow, not part of CI, show its range. They were
+made with the earlier block of 16 ``evt_inv_1`` and no selector. With
 ``BLOCK_UTILISATION=80`` the detailed router finished with no violation (61.5%
 of the core for logic cells), and with 90 detailed placement failed (DPL-0036). With
 ``BLOCK_UTILISATION=5`` the core grew to 76.80 x 40.32 um with three taps

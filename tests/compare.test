@@ -32,7 +32,7 @@ proc write_figures {name figures} {
     return $path
 }
 
-test compare-1.0 {the figures match a count by hand at point (2, 3)} -body {
+test compare-1.0 {the figures at point (2, 3) match sums worked out from the table values} -body {
     set point [compare::point [figures] A Y 2 3]
     set result {}
     foreach key {area delay_rise delay_fall slew_rise energy capacitance energy_driven leakage} {
