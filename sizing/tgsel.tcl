@@ -3,6 +3,7 @@
 set sizing_dir [file dirname [file normalize [info script]]]
 set root [file dirname $sizing_dir]
 source [file join $root char char.tcl]
+source [file join $root char compare.tcl]
 
 namespace eval sizing {
     variable root $::root
@@ -123,40 +124,32 @@ proc sizing::arc {result pin levels} {
 
 # collect the figures at one load, in ps, fF, fJ and pW
 # The select arcs are taken by side state rather than sense, because the sense of the kit's non-inverting mux2_1 is the opposite.
-proc sizing::figures {result vdd load} {
+proc sizing::figures {result output load} {
     set index [sizing::load_index $load]
-    set data [sizing::arc $result A0 {}]
-    set other [sizing::arc $result A1 {}]
+    set point [compare::point $result A0 $output 1 [expr {$index + 1}]]
     set figures [dict create]
     foreach edge {rise fall} {
-        dict set figures a0_$edge [expr {[lindex [dict get $data delay_$edge] $index] * 1e3}]
-        dict set figures a1_$edge [expr {[lindex [dict get $other delay_$edge] $index] * 1e3}]
-        dict set figures slew_$edge [expr {[lindex [dict get $data slew_$edge] $index] * 1e3}]
+        dict set figures a0_$edge [dict get $point delay_$edge]
+        dict set figures slew_$edge [dict get $point slew_$edge]
     }
-    dict set figures energy [expr {([lindex [dict get $data energy_rise] $index] \
-        + [lindex [dict get $data energy_fall] $index]) * 1e3}]
+    foreach key {energy energy_driven} {
+        dict set figures $key [dict get $point $key]
+    }
+    dict set figures cap_A0 [dict get $point capacitance]
+    dict set figures leakage [expr {[dict get $point leakage] * 1000.0}]
 
+    set other [sizing::arc $result A1 {}]
+    foreach edge {rise fall} {
+        dict set figures a1_$edge [expr {[lindex [dict get $other delay_$edge] $index] * 1e3}]
+    }
     foreach {label level} {s_a0_high 1 s_a0_low 0} {
         set arc [sizing::arc $result S [list A0 $level]]
         foreach edge {rise fall} {
             dict set figures ${label}_$edge [expr {[lindex [dict get $arc delay_$edge] $index] * 1e3}]
         }
     }
-
-    # state pin capacitance and leakage as the Liberty does
-    foreach pin {A0 S} {
-        set cap [dict get [dict get $result inputs] $pin]
-        dict set figures cap_$pin [expr {([dict get $cap rise] + [dict get $cap fall]) / 2.0 * 1e3}]
-    }
-    set total 0.0
-    foreach state [dict get $result leakage] {
-        set total [expr {$total + [lindex $state 1]}]
-    }
-    dict set figures leakage [expr {$total / [llength [dict get $result leakage]]}]
-
-    # Add the energy of the charge that the driver of A0 delivers into the inner node,
-    # because the supply energy leaves it out and a pass-gate input would look cheaper than it is.
-    dict set figures energy_driven [expr {[dict get $figures energy] + [dict get $figures cap_A0] * $vdd * $vdd}]
+    set cap [dict get [dict get $result inputs] S]
+    dict set figures cap_S [expr {([dict get $cap rise] + [dict get $cap fall]) / 2.0 * 1e3}]
     return $figures
 }
 
@@ -187,10 +180,13 @@ proc sizing::measure {cell netlist corner_name folder name} {
     variable limits
     set corner [corners::find $limits $corner_name]
     puts "sizing: $name at $corner_name"
-    set result [char::logic_cell $cell [cells::get $cell] $corner $netlist [file join $folder $corner_name]]
+    set description [cells::get $cell]
+    set result [char::logic_cell $cell $description $corner $netlist [file join $folder $corner_name]]
+    set result [dict merge $result [dict create cell $cell corner $corner area 0]]
+    set output [lindex [dict keys [dict get $description outputs]] 0]
     set rows {}
     foreach load $settings::loads {
-        set figures [sizing::figures $result [dict get $corner vdd] $load]
+        set figures [sizing::figures $result $output $load]
         lappend rows [list $corner_name $load $figures]
     }
     return $rows
