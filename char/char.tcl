@@ -90,6 +90,80 @@ proc char::run_arc {run cell ports corner netlist pin output sense state points 
     return $result
 }
 
+# states of the other inputs in which a toggle of pin moves no output
+# outputs is a dict of output to function
+proc char::hidden_states {outputs pin inputs} {
+    if {$pin ni $inputs} {
+        error "char: $pin is not an input"
+    }
+    if {![dict size $outputs]} {
+        error "char: no output to hold"
+    }
+    dict for {output function} $outputs {
+        foreach name [logic::names $function] {
+            if {$name ni $inputs} {
+                error "char: $output = $function reads $name, which is not an input"
+            }
+        }
+    }
+    set result {}
+    foreach state [logic::vectors [lsearch -all -inline -not -exact $inputs $pin]] {
+        set hidden 1
+        dict for {output function} $outputs {
+            if {[logic::value $function [dict replace $state $pin 0]]
+                    != [logic::value $function [dict replace $state $pin 1]]} {
+                set hidden 0
+            }
+        }
+        if {$hidden} {
+            lappend result $state
+        }
+    }
+    return $result
+}
+
+# energy and input charge of a toggle in one hidden state, at every input transition
+proc char::run_toggle {run cell ports corner netlist pin outputs state half supply} {
+    set vdd [dict get $corner vdd]
+    set load [lindex $settings::loads 0]
+
+    # static supply current after the input rises and after it falls
+    set leaks {}
+    foreach level {1 0} {
+        set key [char::vector_key [dict replace $state $pin $level]]
+        if {![dict exists $supply $key]} {
+            error "char: no leakage run for $key"
+        }
+        lappend leaks [dict get $supply $key]
+    }
+
+    lassign [spice::toggle_deck $cell $ports $corner $netlist $pin [dict keys $outputs] $state \
+        $settings::slews $load $half] deck times
+    set tag [join [list $pin {*}[string map {" " ""} $state]] _]
+    set folder [file join $run toggle_$tag]
+    puts "  ngspice: $cell $pin toggle, hidden state {$state}, [llength $settings::slews] transitions"
+    set log [spice::run $folder $deck]
+
+    # output levels, which the toggle must leave alone
+    set levels [dict create]
+    set keys {q1 q2 c1 c2}
+    dict for {output function} $outputs {
+        dict set levels $output [logic::value $function [dict replace $state $pin 0]]
+        foreach window {1 2} {
+            lappend keys b${window}_$output e${window}_$output
+        }
+    }
+
+    set result {}
+    foreach raw [spice::parse $log $keys [llength $settings::slews]] slew $settings::slews {
+        if {[catch {measure::toggle_point $raw $vdd $times $leaks $levels} figures]} {
+            error "$cell $pin toggle in {$state} at slew $slew ns: $figures (run in $folder)"
+        }
+        lappend result $figures
+    }
+    return $result
+}
+
 # one column of figures over the points, as a list
 proc char::column {figures key} {
     set result {}
@@ -112,7 +186,7 @@ proc char::edge_tables {figures edges} {
 
 # tables of one arc and sense: the slowest side state of each output edge
 # without when, and the fastest state with its own when where the screen finds
-# it far enough ahead; returns default, own, screen, figures and runs
+# it far enough ahead; returns default, own, screen and runs
 proc char::tabulate {arc states} {
     set run_arc [list char::run_arc [dict get $arc run] [dict get $arc cell] [dict get $arc ports] \
         [dict get $arc corner] [dict get $arc netlist] [dict get $arc pin] [dict get $arc output] \
@@ -176,8 +250,30 @@ proc char::tabulate {arc states} {
             [dict create when $when conditions [list $when] state_rise $state state_fall $state] \
             [char::edge_tables [dict get $runs $state] {rise fall}]]
     }
-    return [dict create default $default own $own_tables screen $screen \
-        figures [dict get $runs [dict get $chosen fall]] runs $runs]
+    return [dict create default $default own $own_tables screen $screen runs $runs]
+}
+
+# capacitance of a pin: the largest of its side states at the stated point, and the range over every point
+proc char::pin_capacitance {stated_rise stated_fall rise_values fall_values} {
+    set figures [dict create]
+    foreach edge {rise fall} {
+        foreach values [list [set stated_$edge] [set ${edge}_values]] {
+            if {![llength $values]} {
+                error "char: no $edge capacitance"
+            }
+            foreach value $values {
+                if {![string is double -strict $value] || [regexp -nocase {inf|nan} $value]} {
+                    error "char: $edge capacitance '$value' is not a number"
+                }
+            }
+        }
+        dict set figures $edge [tcl::mathfunc::max {*}[set stated_$edge]]
+    }
+    foreach edge {rise fall} {
+        set values [set ${edge}_values]
+        dict set figures ${edge}_range [list [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
+    }
+    return $figures
 }
 
 # characterise one logic cell at one corner
@@ -237,19 +333,14 @@ proc char::logic_cell {cell description corner netlist run} {
                         {*}[dict get $tabulated screen]]
                 }
 
-                # input charge over every full run, stated at one point
-                set figures [dict get $tabulated figures]
+                # input charge over every full run, and at the stated point of each
+                lassign $settings::capacitance_point row column
+                set index [expr {($row - 1) * [llength $settings::loads] + $column - 1}]
                 dict for {state run_figures} [dict get $tabulated runs] {
                     foreach edge {rise fall} {
                         dict lappend capacitance ${edge}_$pin {*}[char::column $run_figures cap_$edge]
+                        dict lappend capacitance stated_${edge}_$pin [dict get [lindex $run_figures $index] cap_$edge]
                     }
-                }
-                if {![dict exists $capacitance stated_$pin]} {
-                    lassign $settings::capacitance_point row column
-                    set index [expr {($row - 1) * [llength $settings::loads] + $column - 1}]
-                    dict set capacitance stated_$pin [list \
-                        [dict get [lindex $figures $index] cap_rise] \
-                        [dict get [lindex $figures $index] cap_fall]]
                 }
             }
         }
@@ -258,20 +349,30 @@ proc char::logic_cell {cell description corner netlist run} {
     # pin capacitance at the stated point, and its range over the table
     set pins {}
     foreach pin $inputs {
-        if {![dict exists $capacitance stated_$pin]} {
+        if {![dict exists $capacitance stated_rise_$pin]} {
             error "char: input $pin of $cell reaches no output"
         }
-        lassign [dict get $capacitance stated_$pin] rise fall
-        set figures [dict create rise $rise fall $fall]
-        foreach edge {rise fall} {
-            set values [dict get $capacitance ${edge}_$pin]
-            dict set figures ${edge}_range [list [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
+        lappend pins $pin [char::pin_capacitance \
+            [dict get $capacitance stated_rise_$pin] [dict get $capacitance stated_fall_$pin] \
+            [dict get $capacitance rise_$pin] [dict get $capacitance fall_$pin]]
+    }
+
+    # energy of each input toggle that moves no output
+    set hidden {}
+    foreach pin $inputs {
+        foreach state [char::hidden_states [dict get $description outputs] $pin $inputs] {
+            set figures [char::run_toggle $run $cell $ports $corner $netlist $pin \
+                [dict get $description outputs] $state $half $supply]
+            set entry [dict create pin $pin state $state when [logic::when $state]]
+            foreach key {energy_rise energy_fall cap_rise cap_fall} {
+                dict set entry $key [char::column $figures $key]
+            }
+            lappend hidden $entry
         }
-        lappend pins $pin $figures
     }
 
     return [dict create inputs $pins outputs [dict get $description outputs] \
-        leakage $leakage arcs $arcs screens $screens]
+        leakage $leakage arcs $arcs screens $screens hidden $hidden]
 }
 
 # characterise a cell at a corner and write its figures as a Tcl dict

@@ -40,6 +40,17 @@ proc liberty::table {out depth group template values} {
     puts $out "$pad\}"
 }
 
+# a table of one value per input transition
+proc liberty::row {out depth group template values} {
+    set pad [string repeat $liberty::indent $depth]
+    if {[llength $values] != [llength $settings::slews]} {
+        error "liberty: $group has [llength $values] values, not [llength $settings::slews]"
+    }
+    puts $out "$pad$group ($template) \{"
+    puts $out "$pad  values (\"[liberty::numbers $values]\");"
+    puts $out "$pad\}"
+}
+
 # library header with units, thresholds, the corner and the table templates
 proc liberty::header {out corner} {
     set name [dict get $corner name]
@@ -90,6 +101,10 @@ proc liberty::header {out corner} {
         puts $out "    index_2 (\"[liberty::numbers $settings::loads]\");"
         puts $out "  \}"
     }
+    puts $out "  power_lut_template (passive_energy_5) \{"
+    puts $out "    variable_1 : input_transition_time;"
+    puts $out "    index_1 (\"[liberty::numbers $settings::slews]\");"
+    puts $out "  \}"
 }
 
 # a cell with no logic
@@ -118,6 +133,37 @@ proc liberty::check_arc {arc} {
     if {[dict get $arc sense] ni {positive_unate negative_unate}} {
         error "liberty: arc [dict get $arc pin] has sense '[dict get $arc sense]'"
     }
+}
+
+# hidden-state groups of a cell, checked and listed by input pin
+proc liberty::hidden_groups {result} {
+    if {![dict exists $result hidden]} {
+        error "liberty: [dict get $result cell] has no hidden-state energies"
+    }
+    set groups [dict create]
+    foreach entry [dict get $result hidden] {
+        if {[catch {dict size $entry}]} {
+            error "liberty: cannot read hidden state '$entry'"
+        }
+        foreach key {pin when energy_rise energy_fall} {
+            if {![dict exists $entry $key]} {
+                error "liberty: a hidden state of [dict get $result cell] has no $key"
+            }
+        }
+        set pin [dict get $entry pin]
+        set when [dict get $entry when]
+        if {![dict exists $result inputs $pin]} {
+            error "liberty: hidden state of $pin, which is not an input of [dict get $result cell]"
+        }
+        if {$when eq ""} {
+            error "liberty: hidden state of $pin has no when"
+        }
+        if {[dict exists $groups $pin] && $when in [lmap group [dict get $groups $pin] {dict get $group when}]} {
+            error "liberty: [dict get $result cell] has two hidden states of $pin when \"$when\""
+        }
+        dict lappend groups $pin $entry
+    }
+    return $groups
 }
 
 # a when that holds in any of several states, each given as a when
@@ -156,6 +202,7 @@ proc liberty::logic_cell {out result} {
         puts $out "    \}"
     }
 
+    set hidden [liberty::hidden_groups $result]
     dict for {pin figures} [dict get $result inputs] {
         puts $out "    pin ($pin) \{"
         puts $out "      direction : input;"
@@ -167,6 +214,18 @@ proc liberty::logic_cell {out result} {
             puts $out "      ${edge}_capacitance_range ([liberty::numbers [dict get $figures ${edge}_range]]);"
         }
         puts $out "      max_transition : [liberty::number [lindex $settings::slews end]];"
+
+        # energy of toggles that move no output
+        if {[dict exists $hidden $pin]} {
+            foreach entry [dict get $hidden $pin] {
+                puts $out "      internal_power () \{"
+                puts $out "        when : \"[dict get $entry when]\";"
+                foreach {group key} {rise_power energy_rise fall_power energy_fall} {
+                    liberty::row $out 4 $group passive_energy_5 [dict get $entry $key]
+                }
+                puts $out "      \}"
+            }
+        }
         puts $out "    \}"
     }
 

@@ -57,6 +57,64 @@ proc measure::arc_point {raw vdd sense load times leaks} {
     return $result
 }
 
+# energy and input charge of one toggle in a state where no output moves, in pJ and pF
+# raw holds q and c of windows 1 (input rising) and 2 (input falling), and b and e of each
+# output in each window; levels holds the logic level that every output must keep
+proc measure::toggle_point {raw vdd times leaks levels} {
+    lassign $times t1 t2 t3
+    if {![dict size $levels]} {
+        error "measure: no output level to check"
+    }
+
+    # check every value before any is used
+    set keys {q1 q2 c1 c2}
+    foreach output [dict keys $levels] {
+        foreach window {1 2} {
+            lappend keys b${window}_$output e${window}_$output
+        }
+    }
+    foreach key $keys {
+        if {![dict exists $raw $key]} {
+            error "measure: no value for $key"
+        }
+        set value [dict get $raw $key]
+        if {![string is double -strict $value] || [regexp -nocase {inf|nan} $value]} {
+            error "measure: $key is '$value', not a number"
+        }
+    }
+    if {[llength $leaks] != 2} {
+        error "measure: [llength $leaks] static currents, not one after each edge"
+    }
+    foreach leak $leaks {
+        if {![string is double -strict $leak] || [regexp -nocase {inf|nan} $leak]} {
+            error "measure: static current '$leak' is not a number"
+        }
+    }
+
+    set result [dict create]
+    foreach window {1 2} edge {rise fall} span [list [expr {$t2 - $t1}] [expr {$t3 - $t2}]] leak $leaks {
+        dict for {output level} $levels {
+            set rail [expr {$level ? $vdd : 0.0}]
+            measure::at_rail [dict get $raw b${window}_$output] $rail $vdd "$output before the input $edge"
+            measure::at_rail [dict get $raw e${window}_$output] $rail $vdd "$output after the input $edge"
+        }
+
+        # supply energy less leakage, with no load to charge
+        set charge [expr {-([dict get $raw q$window] - $leak * $span * 1e-9)}]
+        dict set result energy_$edge [expr {$vdd * $charge * 1e12}]
+    }
+
+    # input charge over swing
+    set rise [expr {-[dict get $raw c1] / $vdd * 1e12}]
+    set fall [expr {[dict get $raw c2] / $vdd * 1e12}]
+    if {$rise <= 0 || $fall <= 0} {
+        error "measure: input capacitance $rise, $fall pF is not positive"
+    }
+    dict set result cap_rise $rise
+    dict set result cap_fall $fall
+    return $result
+}
+
 # leakage power in pW, delivered by the supply and the input sources
 # raw holds the current of the supply (vdd) and of each input, negative where a source delivers
 proc measure::leakage {raw vdd vector} {

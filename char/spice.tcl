@@ -110,6 +110,53 @@ proc spice::arc_deck {cell ports corner netlist pin output sense state points ha
     return [list [join $lines \n] [list $t1 $t2 $t3]]
 }
 
+# deck of one input toggled in a state where no output moves, one point per input transition
+# returns the deck text and the window times
+proc spice::toggle_deck {cell ports corner netlist pin outputs state slews load half} {
+    set lead $settings::lead_ns
+    set t1 $lead
+    set t2 [expr {$lead + $half}]
+    set t3 [expr {$lead + 2 * $half}]
+
+    set lines [spice::header "$cell $pin toggle, [dict get $corner name]" $corner $netlist]
+    lappend lines ".param ramp=0.1n"
+    lappend lines [spice::instance $cell $ports]
+    foreach output $outputs {
+        lappend lines "cload_$output $output 0 ${load}p"
+    }
+
+    # toggled input and side inputs
+    lappend lines "vin_$pin $pin 0 pwl(0 0 ${t1}n 0 '${t1}n+ramp' {vdd} ${t2}n {vdd} '${t2}n+ramp' 0)"
+    dict for {name level} $state {
+        lappend lines "vside_$name $name 0 [expr {$level ? "{vdd}" : 0}]"
+    }
+
+    lappend lines ".control" "set noaskquit"
+    set index 0
+    foreach slew $slews {
+        incr index
+        lappend lines "alterparam ramp=[settings::ramp $slew]n" "reset"
+        lappend lines "tran ${settings::step_ns}n ${t3}n"
+        set echo "echo evtchar $index"
+        foreach window {1 2} start [list $t1 $t2] stop [list $t2 $t3] {
+            lappend lines "meas tran q$window integ i(vvdd) from=${start}n to=${stop}n"
+            lappend lines "meas tran c$window integ i(vin_$pin) from=${start}n to=${stop}n"
+            set keys [list q$window c$window]
+            foreach output $outputs {
+                lappend lines "meas tran b${window}_$output find v($output) at=${start}n"
+                lappend lines "meas tran e${window}_$output find v($output) at=${stop}n"
+                lappend keys b${window}_$output e${window}_$output
+            }
+            foreach key $keys {
+                append echo " $key=\$&$key"
+            }
+        }
+        lappend lines $echo
+    }
+    lappend lines "quit" ".endc" ".end"
+    return [list [join $lines \n] [list $t1 $t2 $t3]]
+}
+
 # deck of the static supply current at every input vector
 proc spice::leakage_deck {cell ports corner netlist inputs vectors} {
     set lines [spice::header "$cell leakage, [dict get $corner name]" $corner $netlist]

@@ -175,6 +175,55 @@ groups of an output share both their related pin and their ``when``:
    * - ``when`` table
      - the same ``when`` as its timing group
 
+Hidden-state energy
+-------------------
+
+An input can toggle without moving any output and still draw energy. The
+select input of ``evt_tgsel_1`` does this while A0 equals A1, because it still
+switches the select inverter and the gates of both transmission gates. For
+every input, the characteriser lists its hidden states, in which the function
+gives the same outputs with the input low and high. An inverter has none. The
+hidden states of ``evt_tgsel_1`` are A0 equal to A1 for S, S high for A0 and S
+low for A1.
+
+Each input and hidden state gets one ngspice run, in the folder
+``toggle_PIN_STATE`` beside the arc runs. It has one point per input
+transition of the table, and every output carries the load of the first
+table column. The input rises and, one half period later, falls, as in an arc
+run. The energy of each edge is VDD times the supply charge over the half
+period, less the static supply current of the state after the edge over that
+time. No C V\ :sup:`2` term is taken off, because no output moves. The run
+fails, and no table is written, if an output has not settled at the rail of
+its logic level at the start or end of a half period, or for any of the
+reasons that fail an arc run.
+
+The Liberty file holds these energies in the input pin, as one
+``internal_power`` group per hidden state with the ``when`` of that state. Its
+``rise_power`` and ``fall_power`` tables run over input transition alone, on
+the template ``passive_energy_5``, as the kit's ``sg13g2_mux2_1`` does for its
+select input. With these groups, OpenSTA's ``report_power`` gives internal
+power for a select input that toggles while the data inputs are held. At
+typ_1p20V_25C and 0.04 ns, S of ``evt_tgsel_1`` has the following energies.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - S rising
+     - S falling
+   * - ``!A0&!A1``
+     - -0.54 fJ
+     - 5.36 fJ
+   * - ``A0&A1``
+     - -0.56 fJ
+     - 5.36 fJ
+
+As with the arcs, the rising edge is slightly negative and only the sum, about
+4.8 fJ per cycle, is dissipated. Signoff's ``arcs`` check compares that sum
+for each input. A data input in a hidden state reaches VDD only through
+coupling capacitance. It returns and draws about 0.4 fJ (A0) or 0.7 fJ to
+0.8 fJ (A1) per edge, which cancels over a cycle.
+
 Verilog models
 --------------
 
@@ -208,7 +257,8 @@ cell is characterised for comparison::
 Run time
 --------
 
-On 2 cores (``taskset -c 0,1 make -j2 lib`` after removing ``build/char``,
-``build/lib`` and ``build/verilog``) the three corners took 47 s. That was 37
-ngspice runs and 523 points, 448 of them ``evt_tgsel_1``, whose corners
-took 21.7 s to 23.2 s each.
+On 2 cores (``taskset -c 6,7 make -j2 lib`` after removing ``build/char``,
+``build/lib`` and ``build/verilog``) the three corners took 52 s. That was 55
+ngspice runs and 613 points, 538 of them ``evt_tgsel_1``, whose corners took
+20.3 s to 29.4 s each. The hidden-state runs account for 18 of the runs and
+90 of the points.

@@ -88,7 +88,7 @@ First review of the plan
      - ``char/screen.tcl`` with tests ``char-screen-1.0`` to ``1.5``,
        ``char-run-1.3`` and ``char-run-1.4`` (the kit's mux2_1); signoff
        ``arcs``. The screen runs on the data inputs of ``evt_tgsel_1``, whose
-       corner takes 16 screened and 125 or 150 tabulated points in 22 to 23 s on two
+       corner takes 16 screened and 125 or 150 tabulated points in 20 to 30 s on two
        cores. CI wall time is logged by ``.ci/run``
    * - 9
      - Signoff's ``abutment`` lays at most 500 junctions outside a release,
@@ -233,3 +233,63 @@ showed no DRC marker apart from latch-up on tapless cells.
        check fails the build on any empty site.
      - row check of ``block/rows.tcl`` in every ``make`` of the block, tests
        ``block-2.2`` (a 1-site gap) and ``block-2.0``; signoff ``routed``
+
+Review of the transmission-gate selector
+----------------------------------------
+
+The first pass cell, ``evt_tgsel_1``, changed the template's reading of the
+gate-contact band and brought the ``when`` split. A fresh reading of the change
+ran ngspice decks on the extracted cells, OpenSTA on the Liberty files and the
+kit's DRC on 260 abutted groups of the new cell with its neighbours, flipped
+rows included. The contacts outside the band, the ``when`` split (checked on
+full 25-point grids of the kit's mux2_1), the data arcs under a real driver
+(STA within 2.7% of the simulated chain), the two swapped-input faults and the
+``muxrow`` netlist showed no failing case. The rows below are the cases that
+failed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The select arcs are taken with ideal sources on A0 and A1. With an
+       ``evt_inv_1`` on each data input the node is charged through the
+       driver while the old input still holds it, and at slow_1p08V_125C the
+       select delay is 8% to 25% above the table at 40 ps and 10 fF, and up
+       to 34% at 10 ps and 1 fF. The kit's mux2_1 moves by 1% to 4%.
+     - high
+     - None in the tables, because signoff's ``arcs`` check simulates the
+       select arcs with ideal sources and holds the tables to 5% or 2 ps of
+       that. The selector guide gives the driven figures and tells you to
+       derate the cell by 1.35 for late analysis.
+     - bench ``char/driven.tcl``, test ``driven-2.0`` (the bench gives the
+       tables back with ideal sources) and the listed miss
+       ``miss-driven-1.0``, which fails
+   * - T2
+     - A toggle of S while A0 equals A1 moves no output, so no arc held its
+       energy, and OpenSTA's ``report_power`` gave 0 W of internal power for
+       the cell with S toggling and the data held. The extracted cell draws
+       about 4.85 fJ a cycle there at typ_1p20V_25C (40 ps, 10 fF). The kit's
+       mux2_1 has input-pin power on S for these states.
+     - medium
+     - Every input gets a run per hidden state (a state in which its toggle
+       moves no output), and the Liberty file holds the energies in the
+       input pin, one ``internal_power`` group per state.
+     - tests ``char-hidden-1.*``, ``char-toggle-*``, ``char-liberty-3.*``
+       (``3.7`` runs ``report_power``), ``char-run-1.6`` (second
+       simulation, within 0.01 fJ); signoff ``arcs`` (each pin's energy)
+   * - T3
+     - The stated capacitance of S was that of the first sense characterised,
+       3.38 fF, while the other sense gives 4.48 to 4.56 fF over the table.
+       Only a tool that reads the bare ``capacitance`` sees too little,
+       because the ranges were right.
+     - low
+     - The stated capacitance of each edge is the largest of the pin's side
+       states at the stated point.
+     - tests ``char-capacitance-1.0`` to ``1.3``; signoff ``arcs``
+       (capacitance within a factor of 1.35)

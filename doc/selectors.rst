@@ -467,7 +467,10 @@ agree within 0.1 ps (at typ_1p20V_25C 171.6 ps to a rising Y and 151.6 ps to
 a falling Y from A0), so the cell has no ``when`` table. S has a
 positive-unate arc (A0 high, A1 low) and a negative-unate arc (A0 low, A1
 high), one state each, and the internal power of S carries ``when`` "A0&!A1"
-and "!A0&A1" to tell the two apart.
+and "!A0&A1" to tell the two apart. While A0 equals A1, a toggle of S moves
+no output but still switches the select inverter and both pass gates, about
+4.8 fJ per cycle at typ_1p20V_25C. That energy is in the input pin S, under
+``when`` "!A0&!A1" and "A0&A1".
 
 The figures at a 40 ps input transition and 10 fF, from ``make lib`` (the
 extracted netlist), are given below.
@@ -501,10 +504,11 @@ extracted netlist), are given below.
      - 37.3/28.9
 
 A corner of the cell takes 16 screened points, five full runs of 25 points
-(six at fast_1p32V_m40C, where the slowest states of A1 differ by edge) and
-one leakage run of eight vectors. In a ``taskset -c 0,1 make -j2 lib`` run
-from an empty ``build/char``, the three corners took 22.1 s, 21.7 s and
-23.2 s (typical, slow, fast), and the whole library 47 s.
+(six at fast_1p32V_m40C, where the slowest states of A1 differ by edge), six
+runs of 5 points for the inputs' hidden states (Characterisation,
+Hidden-state energy) and one leakage run of eight vectors. In a ``taskset -c
+6,7 make -j2 lib`` run from an empty ``build/char``, the three corners of the
+cell took 20.3 s to 29.4 s each, and the whole library 52 s.
 
 The test ``char-run-1.5`` checks the A0 tables against a second, separately
 written ngspice deck (``tests/cases/tgsel_second_sim.sp``) at 40 ps and 10 fF,
@@ -567,14 +571,74 @@ falling A0.
      - 0.225
      - 0.51
 
-The delays of a pass cell depend on the cell that drives its data input more
-than those of a CMOS cell, because the driver charges the node through the
-pass gate. The characteriser drives every input with an ideal ramp, so the
-table delays leave out the driver's share, and STA sees it only as the larger
-pin capacitance on the driver's load. An earlier probe of the kit cell, not
-repeated here, driven by an inverter with 10 fF gave 110 ps rising and 131 ps
-falling, close to the figures above. No such probe of ``evt_tgsel_1`` was
-run.
+An earlier probe of the kit cell, not repeated here, driven by an inverter
+with 10 fF gave 110 ps rising and 131 ps falling, close to the figures above.
+
+Driven data inputs
+------------------
+
+The characteriser drives every input with an ideal ramp and holds the other
+inputs at ideal sources, as signoff's ``arcs`` check simulates them. A pass
+cell's data inputs are driven by other cells, and its node is charged through
+the driving cell. For the data arcs STA covers this well enough, because the
+driver's own arc sees the larger pin capacitance of A0: a design review ran
+``evt_inv_1`` into A0 with 10 fF on Y and found the STA sum within 2.7% of the
+simulated chain at typ_1p20V_25C and slow_1p08V_125C.
+
+The select arcs are different. When S switches, the newly selected input's
+driver charges the node through its pass gate, while for one select-inverter
+delay the old input's driver still holds the node through the other device.
+The data drivers' outputs do not switch, so STA has no arc of theirs to carry
+this share, and the select tables, taken with ideal sources, are optimistic.
+The bench of ``char/driven.tcl`` runs both selecting states with ideal sources
+and with an ``evt_inv_1`` on each data input (40 ps on S, 10 fF on Y). Test
+``driven-2.0`` holds the ideal half to the slow_1p08V_125C tables, and the
+listed miss ``miss-driven-1.0`` compares the driven half with them, and
+fails. In the ``.ci/run`` of this change it printed:
+
+.. list-table:: slow_1p08V_125C, 40 ps on S, 10 fF on Y
+   :header-rows: 1
+
+   * - State
+     - S edge
+     - Liberty table (ps)
+     - Ideal sources (ps)
+     - ``evt_inv_1`` on A0 and A1 (ps)
+     - Error of the table
+   * - A0 high, A1 low
+     - rise
+     - 132.3
+     - 132.3
+     - 151.0
+     - -12%
+   * - A0 high, A1 low
+     - fall
+     - 131.7
+     - 131.7
+     - 164.1
+     - -20%
+   * - A0 low, A1 high
+     - rise
+     - 167.0
+     - 167.0
+     - 195.2
+     - -14%
+   * - A0 low, A1 high
+     - fall
+     - 186.3
+     - 186.3
+     - 201.5
+     - -8%
+
+The review found the driven select delay up to 34% above the table at the
+slow corner (10 ps on S and 1 fF on Y), and only 1% to 4% for
+``sg13g2_mux2_1``, whose data inputs drive gates. Tables with the drivers in
+them would no longer match the ideal-source simulation of signoff's ``arcs``
+check within 5%, so the tables stay as they are. Until the library has a
+better model, you should treat the select arcs of ``evt_tgsel_1`` as 35% slower
+than its Liberty files say, for example with ``set_timing_derate
+-cell_delay -late 1.35 [get_lib_cells LIBRARY/evt_tgsel_1]`` in OpenSTA, which
+derates its data arcs too, or keep S off critical paths.
 
 Running the sweep
 -----------------

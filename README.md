@@ -13,7 +13,7 @@ bash .ci/setup
 make check
 ```
 
-`.ci/setup` installs the Debian packages that the build uses (Tcl, tcllib, make) and checks that the machine image provides Magic, KLayout, ngspice, Netgen, OpenROAD, `signoff`, the IHP SG13G2 PDK under `$PDK_ROOT`, the layer map of the ORFS ihp-sg13g2 platform under `$FLOW_HOME` and the klayout Python module in `$PYTHON_EXE`. `make check` builds and characterises every cell, places and routes the `muxrow` block, runs the own tests (printing `N passed, N failed`), runs `signoff run signoff/evtrak.toml` whole and prints the pending list. CI runs both through `.ci/run`.
+`.ci/setup` installs the Debian packages that the build uses (Tcl, tcllib, make) and checks that the machine image provides Magic, KLayout, ngspice, Netgen, OpenROAD, `signoff`, the IHP SG13G2 PDK under `$PDK_ROOT`, the layer map of the ORFS ihp-sg13g2 platform under `$FLOW_HOME` and the klayout Python module in `$PYTHON_EXE`. `make check` builds and characterises every cell, places and routes the `muxrow` block, runs the own tests (printing `N passed, N failed` and then the listed misses), runs `signoff run signoff/evtrak.toml` whole and prints the pending list. CI runs both through `.ci/run`.
 
 ## Tools
 
@@ -33,14 +33,14 @@ make check
 |---|---|
 | `template/` | `template.tcl` (every template number), `check.tcl` (the numbers against the kit's rule values), `site_lef.tcl` and the generated `evt_site.lef` |
 | `cells/` | one Magic Tcl generator and one hand-written SPICE schematic for each cell, and the shared drawing procedures in `common.tcl` |
-| `char/` | the characteriser, the Liberty writer, the Verilog generator and the comparison with kit cells |
+| `char/` | the characteriser, the Liberty writer, the Verilog generator, the comparison with kit cells and the driven select bench |
 | `sizing/` | the schematic-level sizing sweep of `evt_tgsel_1`, described in `doc/selectors.rst` |
 | `block/` | the `muxrow` netlist generator, the OpenROAD flow, the row check and the GDS merge |
 | `lef/` | committed LEF abstracts, written by Magic and compared with the rebuilt ones at sign-off |
 | `lib/` | committed Liberty files, one per corner, written by `char/liberty.tcl` |
 | `verilog/` | committed Verilog models, written by `char/verilog.tcl` from the typical Liberty file |
 | `signoff/` | sign-off configuration, the locked limits file and the pending list |
-| `tests/` | tcltest files, the project's own test inputs in `tests/cases/`, and deliberate test bugs in `tests/faults/` |
+| `tests/` | tcltest files, the project's own test inputs in `tests/cases/`, deliberate test bugs in `tests/faults/`, and listed misses in `tests/misses/` (known failing cases, run and reported after the other tests without failing the run) |
 | `doc/` | the row template guide, the selector guide, the characterisation and block guides, and the design review table |
 
 ## Make targets
