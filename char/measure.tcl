@@ -46,15 +46,7 @@ proc measure::arc_point {raw vdd sense load times leaks} {
         dict set result energy_$edge [expr {$energy * 1e12}]
     }
 
-    # input charge over swing, rising in window 1 and falling in window 2
-    set rise [expr {-[dict get $raw c1] / $vdd * 1e12}]
-    set fall [expr {[dict get $raw c2] / $vdd * 1e12}]
-    if {$rise <= 0 || $fall <= 0} {
-        error "measure: input capacitance $rise, $fall pF is not positive"
-    }
-    dict set result cap_rise $rise
-    dict set result cap_fall $fall
-    return $result
+    return [dict merge $result [measure::input_capacitance $raw $vdd]]
 }
 
 # energy and input charge of one toggle in a state where no output moves, in pJ and pF
@@ -104,15 +96,17 @@ proc measure::toggle_point {raw vdd times leaks levels} {
         dict set result energy_$edge [expr {$vdd * $charge * 1e12}]
     }
 
-    # input charge over swing
+    return [dict merge $result [measure::input_capacitance $raw $vdd]]
+}
+
+# input charge over swing, rising in window 1 and falling in window 2, in pF
+proc measure::input_capacitance {raw vdd} {
     set rise [expr {-[dict get $raw c1] / $vdd * 1e12}]
     set fall [expr {[dict get $raw c2] / $vdd * 1e12}]
     if {$rise <= 0 || $fall <= 0} {
         error "measure: input capacitance $rise, $fall pF is not positive"
     }
-    dict set result cap_rise $rise
-    dict set result cap_fall $fall
-    return $result
+    return [dict create cap_rise $rise cap_fall $fall]
 }
 
 # leakage power in pW, delivered by the supply and the input sources
