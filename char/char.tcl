@@ -90,38 +90,6 @@ proc char::run_arc {run cell ports corner netlist pin output sense state points 
     return $result
 }
 
-# states of the other inputs in which a toggle of pin moves no output
-# outputs is a dict of output to function
-proc char::hidden_states {outputs pin inputs} {
-    if {$pin ni $inputs} {
-        error "char: $pin is not an input"
-    }
-    if {![dict size $outputs]} {
-        error "char: no output to hold"
-    }
-    dict for {output function} $outputs {
-        foreach name [logic::names $function] {
-            if {$name ni $inputs} {
-                error "char: $output = $function reads $name, which is not an input"
-            }
-        }
-    }
-    set result {}
-    foreach state [logic::vectors [lsearch -all -inline -not -exact $inputs $pin]] {
-        set hidden 1
-        dict for {output function} $outputs {
-            if {[logic::value $function [dict replace $state $pin 0]]
-                    != [logic::value $function [dict replace $state $pin 1]]} {
-                set hidden 0
-            }
-        }
-        if {$hidden} {
-            lappend result $state
-        }
-    }
-    return $result
-}
-
 # energy and input charge of a toggle in one hidden state, at every input transition
 proc char::run_toggle {run cell ports corner netlist pin outputs state half supply} {
     set vdd [dict get $corner vdd]
@@ -360,7 +328,7 @@ proc char::logic_cell {cell description corner netlist run} {
     # energy of each input toggle that moves no output
     set hidden {}
     foreach pin $inputs {
-        foreach state [char::hidden_states [dict get $description outputs] $pin $inputs] {
+        foreach state [logic::hidden_states [dict get $description outputs] $pin $inputs] {
             set figures [char::run_toggle $run $cell $ports $corner $netlist $pin \
                 [dict get $description outputs] $state $half $supply]
             set entry [dict create pin $pin state $state when [logic::when $state]]

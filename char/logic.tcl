@@ -88,9 +88,8 @@ proc logic::vectors {pins} {
     return $result
 }
 
-# side states in which a rising input switches the output, with the sense of each
-# returns a list of {state sense}, sense positive_unate or negative_unate
-proc logic::side_states {function pin inputs} {
+# refuse a pin or a function that does not fit the inputs
+proc logic::check_inputs {function pin inputs} {
     if {$pin ni $inputs} {
         error "logic: $pin is not an input"
     }
@@ -99,6 +98,12 @@ proc logic::side_states {function pin inputs} {
             error "logic: function '$function' reads $name, which is not an input"
         }
     }
+}
+
+# side states in which a rising input switches the output, with the sense of each
+# returns a list of {state sense}, sense positive_unate or negative_unate
+proc logic::side_states {function pin inputs} {
+    logic::check_inputs $function $pin $inputs
     set others [lsearch -all -inline -not -exact $inputs $pin]
     set result {}
     foreach state [logic::vectors $others] {
@@ -106,6 +111,31 @@ proc logic::side_states {function pin inputs} {
         set high [logic::value $function [dict replace $state $pin 1]]
         if {$low != $high} {
             lappend result [list $state [expr {$high ? "positive_unate" : "negative_unate"}]]
+        }
+    }
+    return $result
+}
+
+# states of the other inputs in which a toggle of pin moves no output
+# outputs is a dict of output to function
+proc logic::hidden_states {outputs pin inputs} {
+    if {![dict size $outputs]} {
+        error "logic: no output to hold"
+    }
+    dict for {output function} $outputs {
+        logic::check_inputs $function $pin $inputs
+    }
+    set result {}
+    foreach state [logic::vectors [lsearch -all -inline -not -exact $inputs $pin]] {
+        set hidden 1
+        dict for {output function} $outputs {
+            if {[logic::value $function [dict replace $state $pin 0]]
+                    != [logic::value $function [dict replace $state $pin 1]]} {
+                set hidden 0
+            }
+        }
+        if {$hidden} {
+            lappend result $state
         }
     }
     return $result
