@@ -4,7 +4,7 @@ SHELL := /bin/bash
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-CELLS := evt_inv_1 evt_tgsel_1 evt_tap
+CELLS := evt_inv_1 evt_tgsel_1 evt_nsel_1 evt_tap
 FILLS := evt_fill_1 evt_fill_2 evt_fill_4
 ALL_CELLS := $(CELLS) $(FILLS)
 
@@ -12,10 +12,11 @@ GDS := $(ALL_CELLS:%=build/gds/%.gds)
 LEF := $(ALL_CELLS:%=build/lef/%.lef)
 DRAWING := cells/common.tcl template/template.tcl
 
-# Liberty corners, read from the locked limits file
-CORNERS := $(shell tclsh char/corners.tcl signoff/evtrak.limits.toml)
+# Liberty corners, from the configuration and the locked limits file that it includes
+CORNER_FILES := signoff/evtrak.toml signoff/evtrak.limits.toml
+CORNERS := $(shell tclsh char/corners.tcl signoff/evtrak.toml)
 ifeq ($(CORNERS),)
-$(error no corners read from signoff/evtrak.limits.toml)
+$(error no corners read from signoff/evtrak.toml)
 endif
 VERILOG_CORNER := typ_1p20V_25C
 EXTRACTED := $(ALL_CELLS:%=build/extracted/%.spice)
@@ -64,7 +65,7 @@ $(EXTRACTED) &: $(GDS) $(ALL_CELLS:%=cells/%.spice) signoff/evtrak.toml
 
 # one characterisation run per cell and corner, then one library per corner
 define corner_rules
-build/char/$(1)/%.dict: build/extracted/%.spice build/lef/%.lef $$(CHAR) signoff/evtrak.limits.toml
+build/char/$(1)/%.dict: build/extracted/%.spice build/lef/%.lef $$(CHAR) $$(CORNER_FILES)
 	@mkdir -p build/log/char
 	@log=build/log/char/$$*_$(1).log; \
 	tclsh char/char.tcl $$* $(1) >$$$$log 2>&1 || { tail -20 $$$$log; exit 1; }; \
@@ -98,20 +99,29 @@ $(BLOCK)/muxrow.gds: block/merge.py $(BLOCK)/muxrow.def $(GDS) $(LEF)
 
 block: $(BLOCK)/muxrow.gds
 
-# evt_tgsel_1 against the kit's mux2_1 at the typical corner, outside make all
-COMPARE := build/compare/typ_1p20V_25C
+# both selectors against the kit's mux2_1, and against each other, outside make all
+COMPARE_CORNERS := typ_1p20V_25C slow_1p08V_m40C
 KIT_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 
-$(COMPARE)/sg13g2_mux2_1.dict: $(CHAR) signoff/evtrak.limits.toml
+build/extracted/sg13g2_mux2_1.spice:
 	@mkdir -p build/log
 	signoff extract signoff/evtrak.toml sg13g2_mux2_1 >build/log/extract_kit.log 2>&1 || { cat build/log/extract_kit.log; exit 1; }
-	tclsh char/char.tcl sg13g2_mux2_1 typ_1p20V_25C -netlist build/extracted/sg13g2_mux2_1.spice \
-		-lef $(KIT_LEF) -out $@ -run $(COMPARE)/sg13g2_mux2_1 >build/log/char/sg13g2_mux2_1_compare.log 2>&1 \
-		|| { tail -20 build/log/char/sg13g2_mux2_1_compare.log; exit 1; }
 
-compare: build/char/typ_1p20V_25C/evt_tgsel_1.dict $(COMPARE)/sg13g2_mux2_1.dict char/compare.tcl
-	tclsh char/compare.tcl build/char/typ_1p20V_25C/evt_tgsel_1.dict A0 Y \
-		$(COMPARE)/sg13g2_mux2_1.dict A0 X 2 3 | tee $(COMPARE)/evt_tgsel_1.txt; exit $${PIPESTATUS[0]}
+build/compare/%/sg13g2_mux2_1.dict: build/extracted/sg13g2_mux2_1.spice $(CHAR) $(CORNER_FILES)
+	@mkdir -p build/log/char
+	tclsh char/char.tcl sg13g2_mux2_1 $* -netlist $< -lef $(KIT_LEF) -out $@ -run build/compare/$*/sg13g2_mux2_1 \
+		>build/log/char/sg13g2_mux2_1_$*.log 2>&1 || { tail -20 build/log/char/sg13g2_mux2_1_$*.log; exit 1; }
+
+build/compare/%/selectors.txt: build/compare/%/sg13g2_mux2_1.dict build/char/%/evt_tgsel_1.dict \
+		build/char/%/evt_nsel_1.dict char/compare.tcl
+	@set -e; for cell in evt_tgsel_1 evt_nsel_1; do \
+		tclsh char/compare.tcl build/char/$*/$$cell.dict A0 Y $< A0 X 2 3; echo; \
+	done >$@; \
+	tclsh char/compare.tcl build/char/$*/evt_nsel_1.dict A0 Y build/char/$*/evt_tgsel_1.dict A0 Y 2 3 >>$@
+	cat $@
+
+compare: $(COMPARE_CORNERS:%=build/compare/%/selectors.txt)
+.SECONDARY: $(COMPARE_CORNERS:%=build/compare/%/sg13g2_mux2_1.dict)
 
 # copy the rebuilt abstracts over the committed ones
 views: all
@@ -126,16 +136,18 @@ test: all
 
 signoff: all
 	signoff run signoff/evtrak.toml
+	signoff run signoff/stress.toml
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# own tests, then sign-off whole, then the open items, whatever failed before
+# own tests, then both sign-off configurations whole, then the open items, whatever failed before
 check: all
 	@status=0; \
 	tclsh tests/all.tcl || status=1; \
 	signoff run signoff/evtrak.toml || status=1; \
+	signoff run signoff/stress.toml || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 

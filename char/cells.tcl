@@ -28,6 +28,10 @@ proc cells::get {name} {
 cells::logic evt_inv_1 {Y "!A"}
 cells::logic evt_tgsel_1 {Y "!((S&A1)|(!S&A0))"}
 
+# The restored node creeps up to VDD less a threshold before the pull-up takes over, about 5 ns at
+# ss, 1.08 V, -40 C with 10 fF, so each half period is long enough for Y to settle within 2% of its rail.
+cells::logic evt_nsel_1 {Y "!((S&A1)|(!S&A0))"} half_ns 12.0
+
 # cells with no logic
 cells::physical evt_tap    tap
 cells::physical evt_fill_1 filler

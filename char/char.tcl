@@ -351,7 +351,7 @@ proc char::main {argv} {
     }
     set argv [lassign $argv cell corner_name]
     set options [dict create \
-        -limits  [file join $root signoff evtrak.limits.toml] \
+        -limits  [file join $root signoff evtrak.toml] \
         -netlist [file join $root build extracted $cell.spice] \
         -lef     [file join $root build lef $cell.lef] \
         -out     [file join $root build char $corner_name $cell.dict] \

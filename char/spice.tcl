@@ -57,6 +57,9 @@ proc spice::arc_deck {cell ports corner netlist pin output sense state points ha
     set t1 $lead
     set t2 [expr {$lead + $half}]
     set t3 [expr {$lead + 2 * $half}]
+
+    # run one print step past the last window, so that a measurement at its end stays inside the run
+    set run_end [expr {$t3 + $settings::step_ns}]
     set mid [expr {$vdd * $settings::input_threshold / 100.0}]
     set out_mid [expr {$vdd * $settings::output_threshold / 100.0}]
     set lower [expr {$vdd * $settings::slew_lower / 100.0}]
@@ -87,7 +90,7 @@ proc spice::arc_deck {cell ports corner netlist pin output sense state points ha
         incr index
         set ramp [settings::ramp $slew]
         lappend lines "alterparam ramp=${ramp}n" "alterparam cload=${load}p" "reset"
-        lappend lines "tran ${settings::step_ns}n ${t3}n"
+        lappend lines "tran ${settings::step_ns}n ${run_end}n"
         set echo "echo evtchar $index"
         foreach window {1 2} start [list $t1 $t2] stop [list $t2 $t3] edge $edges input {rise fall} {
             lappend lines "meas tran d$window trig v($pin) val=$mid td=${start}n $input=1 targ v($output) val=$out_mid td=${start}n $edge=1"
@@ -117,6 +120,7 @@ proc spice::toggle_deck {cell ports corner netlist pin outputs state slews load 
     set t1 $lead
     set t2 [expr {$lead + $half}]
     set t3 [expr {$lead + 2 * $half}]
+    set run_end [expr {$t3 + $settings::step_ns}]
 
     set lines [spice::header "$cell $pin toggle, [dict get $corner name]" $corner $netlist]
     lappend lines ".param ramp=0.1n"
@@ -136,7 +140,7 @@ proc spice::toggle_deck {cell ports corner netlist pin outputs state slews load 
     foreach slew $slews {
         incr index
         lappend lines "alterparam ramp=[settings::ramp $slew]n" "reset"
-        lappend lines "tran ${settings::step_ns}n ${t3}n"
+        lappend lines "tran ${settings::step_ns}n ${run_end}n"
         set echo "echo evtchar $index"
         foreach window {1 2} start [list $t1 $t2] stop [list $t2 $t3] {
             lappend lines "meas tran q$window integ i(vvdd) from=${start}n to=${stop}n"

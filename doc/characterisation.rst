@@ -14,9 +14,13 @@ and signoff's ``rebuilt`` check compares them.
 Corners
 -------
 
-The corners are read from the locked limits file, ``signoff/evtrak.limits.toml``,
-so a corner that is not locked cannot be characterised. Each corner selects its
-section of the kit's ``cornerMOSlv.lib``.
+The corners are read from ``signoff/evtrak.toml`` together with the locked
+limits file that it includes, ``signoff/evtrak.limits.toml``, in the way that
+signoff reads them. The limits file gives the models, supply and temperature of
+the three locked corners, and ``signoff/evtrak.toml`` adds their Liberty files.
+Tables of the same name are merged, and a key that the two files give with
+different values is an error. Each corner selects its section of the kit's
+``cornerMOSlv.lib``.
 
 .. list-table::
    :header-rows: 1
@@ -37,6 +41,17 @@ section of the kit's ``cornerMOSlv.lib``.
      - ``mos_ff``
      - 1.32 V
      - -40 C
+   * - slow_1p08V_m40C
+     - ``mos_ss``
+     - 1.08 V
+     - -40 C
+
+The fourth corner, slow_1p08V_m40C, is not locked and is given in full in
+``signoff/evtrak.toml``. It is there for the nMOS selector ``evt_nsel_1``, whose
+rising data arc is about 6 times slower at -40 C than at slow_1p08V_125C, so the
+slow hot corner does not bound it. You can add a corner in the same way, with
+``name``, ``process``, ``vdd``, ``temp`` and ``lib``, and make will characterise
+it.
 
 Tables and thresholds
 ---------------------

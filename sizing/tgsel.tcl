@@ -7,7 +7,7 @@ source [file join $root char compare.tcl]
 
 namespace eval sizing {
     variable root $::root
-    variable limits [file join $root signoff evtrak.limits.toml]
+    variable limits [file join $root signoff evtrak.toml]
     variable run_root [file join $root build sizing]
     variable corner_names {typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C}
 
