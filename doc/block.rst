@@ -7,9 +7,10 @@ styles, with select buffers, an XOR2 parity tree, two tri-state drivers on one
 shared bus and tie cells. Each cell issue adds its cells, so that the block
 always uses every row cell of ``signoff/evtrak.toml``, which signoff's
 ``routed`` check requires. With the cells drawn so far it is the first selector
-stage of that multiplexer: every bit of two data words passes an ``evt_inv_1``,
-because a pass cell's data input must be driven, and one ``evt_tgsel_1`` per
-bit selects between them. Taps and fillers complete the rows.
+stage of that multiplexer in both styles: every bit of two data words passes
+an ``evt_inv_1``, because a pass cell's data input must be driven, and one
+``evt_tgsel_1`` and one ``evt_nsel_1`` per bit select between them, each with
+its own select input and output word. Taps and fillers complete the rows.
 
 .. list-table::
    :header-rows: 1
@@ -27,6 +28,12 @@ bit selects between them. Taps and fillers complete the rows.
    * - ``y[7:0]``
      - output
      - ``s ? b : a``, from the inverting selectors
+   * - ``t``
+     - input
+     - select, to the S input of all eight ``evt_nsel_1``
+   * - ``z[7:0]``
+     - output
+     - ``t ? b : a``, from the restored nMOS selectors
    * - ``VDD``, ``VSS``
      - supply
      - vertical Metal4 straps, joined to the Metal1 rails of every row

@@ -63,7 +63,7 @@ First review of the plan
      - high
      - The bare nodes are generator subcells and ring-study elements, not row
        cells.
-     - pending (``release1:subcell:evt_nnode``, ``release1:config:stress``)
+     - pending (``release1:subcell:evt_nnode``)
    * - 6
      - With kit inv_1 sizes and a 0.15/0.20 pull-up, ``evt_nsel_1`` behind six
        pass devices never flips at sf, 1.08 V, -40 C. The slow corner (ss,
@@ -71,7 +71,10 @@ First review of the plan
      - high
      - Stress configuration with ss and sf at 1.08 V and -40 C, and ff at
        1.32 V and 125 C. The pull-up and switching point are sized there.
-     - pending (``release1:bench:restore``, ``release1:config:stress``)
+     - stress bench ``restore`` at every stress corner (``signoff run
+       signoff/stress.toml``). The drawn ``evt_nsel_1`` has one pass device
+       and its lowest margin is 0.405 V, at ss, 1.08 V, -40 C. Chains of six
+       devices belong to the ring study (``release1:study:ring_oscillator``).
    * - 7
      - Read net by net, the restoration rule fails the correct
        ``evt_nmux4_1`` and never checks the restored node.
@@ -112,9 +115,10 @@ First review of the plan
        the 1.44 um of 3 sites, and a 4-site cell was 18.5% larger than the
        kit's (case V2 below), so its PFET is one finger of 0.95 um.
      - signoff ``lvs`` item ``evt_inv_1`` (0.74 and 0.95 um). No drawn cell
-       has a device wider than a band yet (``evt_tgsel_1`` keeps its output
-       pMOS at one finger of 0.95 um, because two fingers of 0.56 um shortened
-       its slowest data arc by 5% for one more site), so the two-finger rule is first
+       has a device wider than a band yet (``evt_nsel_1`` has none, and
+       ``evt_tgsel_1`` keeps its output pMOS at one finger of 0.95 um,
+       because two fingers of 0.56 um shortened its slowest data arc by 5%
+       for one more site), so the two-finger rule is first
        exercised by a later cell (``release1:cell:evt_buf_1``,
        ``release1:cell:evt_ebufn_1``) and the kit comparison
        (``release1:compare:kit_cells``).
@@ -165,8 +169,9 @@ Second review of the plan
        ``char-screen-2.*`` and ``3.*``, ``char-tabulate-1.*``,
        ``char-liberty-2.*``, ``char-run-1.4``). In ``evt_tgsel_1`` each
        select sense has one state, and the two states of each data input
-       differ by less than 0.1 ps, so it has no ``when`` table. The select
-       arcs of ``evt_nsel_1`` are pending (``release1:cell:evt_nsel_1``).
+       differ by less than 0.1 ps, so it has no ``when`` table. The same
+       holds for ``evt_nsel_1``, whose S rising and S falling arcs are
+       separate tables (signoff ``arcs``).
    * - R3
      - NWell stopped at the cell edge, so a cell with P+ Activ 0.105 from the
        edge failed NW.c alone, and an abutment deck that subtracts markers a
@@ -293,3 +298,71 @@ failed.
        states at the stated point.
      - tests ``char-capacitance-1.0`` to ``1.3``; signoff ``arcs``
        (capacitance within a factor of 1.35)
+
+Review of the stress benches and the changed rules
+--------------------------------------------------
+
+These rows come from a reading of the stated benches, the restored nMOS
+selector, the restoration rule and the split select arcs, with single-thread
+schematic decks at the five stress corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - A drive-1 tri-state buffer in the kit's topology at inv_1 widths
+       leaks 14.6 nA into Z at ff, 1.32 V, 125 C, and the kit's
+       ``sg13g2_ebufn_2`` leaks 29 nA there, against a bound of 10 nA.
+       Longer enable devices leak more.
+     - high
+     - The every-corner bound on Z is 20 nA, and the 0.1 nA bound at the
+       typical corner stays.
+     - pending (``release1:cell:evt_ebufn_1``, ``release1:bench:ebufn_off``,
+       ``stress:spec:z_leak``, ``stress:spec:z_leak_typ``)
+   * - 14
+     - Two nMOS devices in series (the mux4 structure) with 0.5 um pass
+       devices settle in 8.9 to 10.6 ns at ss, 1.08 V, -40 C against the
+       10 ns limit.
+     - medium
+     - ``evt_nmux4_1`` is sized with the restore bench on its schematic,
+       with estimated wiring, before it is drawn.
+     - pending (``release1:cell:evt_nmux4_1``)
+   * - 15
+     - The nMOS selector's rising data arc takes 0.62 ns at ss, 1.08 V,
+       125 C but 3.99 ns at -40 C, so Liberty at the slow hot corner alone
+       makes STA 6 to 13 times optimistic when cold.
+     - medium
+     - A fourth Liberty corner, slow_1p08V_m40C, for every cell. In the
+       drawn ``evt_nsel_1`` the falling Y from A0 takes 595 ps at
+       slow_1p08V_125C and 3851 ps at slow_1p08V_m40C (40 ps, 10 fF).
+     - signoff ``liberty``, ``arcs`` and ``logic`` of
+       ``signoff/evtrak.toml`` at slow_1p08V_m40C, on every cell; tests
+       ``char-corners-2.*`` (the corner read from the configuration)
+   * - 16
+     - A clean node drop is 0.0002 to 0.28 mV, which signoff takes for a
+       missing unit prefix against a 10 mV bar. A layout-only patch breaks
+       the LVS match, after which only labelled nets can be probed, and
+       ``signoff extract`` stops on it, so a fault whose build characterises
+       again crashes.
+     - high
+     - The bench lists ``node_drop_mv`` in ``as_printed``, the restored node
+       is labelled ``node`` in the layout, and a layout fault's build remakes
+       only the GDS and LEF.
+     - stress rows ``node_drop`` (0.0002 to 0.42 mV on the extracted cell)
+       and fault ``pullup_removed`` (166.5 to 249.9 mV, caught by
+       ``spec:node_drop``); tests ``restore-4.*`` and ``restore-6.2``
+   * - 17
+     - The restoration rule as first written takes only cell inputs and nets
+       with pMOS drive from VDD as sources, so the node of ``evt_tgsel_1``,
+       net6 of the kit's mux2_1 and the Z of a tri-state buffer fail.
+     - medium
+     - A net needs restoring only when every channel path to VDD or a data
+       input passes an nMOS device. Full-swing nets are just-inside cases.
+     - pending (``release1:deck:restoration``,
+       ``release1:pair:restoration``)

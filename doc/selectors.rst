@@ -1,6 +1,10 @@
 Selectors
 =========
 
+The library has two inverting 2:1 selectors with the same pins, the
+transmission-gate ``evt_tgsel_1`` and the restored nMOS selector
+``evt_nsel_1`` (The restored nMOS selector, below).
+
 ``evt_tgsel_1`` is the transmission-gate 2:1 selector of the library. It is the
 node with an output inverter (C1B) of Cell Libraries for Pass-Transistor Logic
 and Application Examples, section 2.2, sized again for the kit's 1.2 V
@@ -520,10 +524,12 @@ Against sg13g2_mux2_1
 ---------------------
 
 ``make compare`` extracts the kit's ``sg13g2_mux2_1`` with ``signoff extract``,
-characterises it at typ_1p20V_25C with the same characteriser, and compares
-the A0 arc of both cells at a 40 ps input transition and 10 fF (table point 2,
-3). The figures below are from ``taskset -c 0,1 make compare``, which took
-38 s. Both netlists are extracted. Note that the kit cell is non-inverting, so
+characterises it with the same characteriser, and compares the A0 arc of both
+cells at a 40 ps input transition and 10 fF (table point 2, 3). The figures
+below are from a ``taskset -c 0,1 make compare`` run at typ_1p20V_25C alone,
+which took 38 s. The target now also runs slow_1p08V_m40C and
+``evt_nsel_1`` (Against sg13g2_mux2_1 and evt_tgsel_1, below), and it gave
+the same typical figures again. Both netlists are extracted. Note that the kit cell is non-inverting, so
 its rising output follows a rising A0, while that of ``evt_tgsel_1`` follows a
 falling A0.
 
@@ -694,3 +700,512 @@ The full run of the ten candidates and ``sg13g2_mux2_1`` at three corners
 makes 348 ngspice runs. It took 199 s and 230 s in two runs on the shared
 machine, which printed the same table. The driver runs one process at a time,
 so it keeps only one of its two cores busy.
+
+The restored nMOS selector
+--------------------------
+
+``evt_nsel_1`` is the nMOS selector with a level-restoring pull-up (N1B) of
+Cell Libraries for Pass-Transistor Logic and Application Examples, section 2.2,
+sized again for the kit's 1.2 V devices. It has the pins and the function of
+``evt_tgsel_1``, Y = !(S ? A1 : A0), with 7 devices in 8 sites instead of 8
+devices in 10.
+
+Circuit
+~~~~~~~
+
+A select inverter makes ``sel_b`` from S. Two nMOS pass devices connect A0
+and A1 to the inner net ``node``, and the output inverter drives Y from it. A
+long, narrow pMOS from VDD to ``node``, gated by Y, restores the high level
+that an nMOS device passes only up to VDD less a threshold. The net is labelled
+``node`` in the layout as well, so a bench can probe ``xdut.node`` of the
+extracted cell, also under a layout fault.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - Gate
+     - Source and drain
+     - W/L (um)
+     - Group
+   * - MN0
+     - nMOS
+     - S
+     - VSS, ``sel_b``
+     - 0.42/0.13
+     - select inverter
+   * - MP0
+     - pMOS
+     - S
+     - VDD, ``sel_b``
+     - 0.55/0.13
+     - select inverter
+   * - MN1
+     - nMOS
+     - ``sel_b``
+     - A0, ``node``
+     - 0.74/0.13
+     - pass device of A0
+   * - MN2
+     - nMOS
+     - S
+     - A1, ``node``
+     - 0.74/0.13
+     - pass device of A1
+   * - MP1
+     - pMOS
+     - Y
+     - VDD, ``node``
+     - 0.15/1.0
+     - pull-up
+   * - MN3
+     - nMOS
+     - ``node``
+     - VSS, Y
+     - 1.04/0.13
+     - output inverter
+   * - MP3
+     - pMOS
+     - ``node``
+     - VDD, Y
+     - 0.55/0.13
+     - output inverter
+
+When the selected input falls, its pass device pulls ``node`` down against the
+pull-up, which is on while Y is low. Once ``node`` is below the switching point
+of the output inverter, Y rises and turns the pull-up off. When the selected
+input rises, the pass device raises ``node`` only towards VDD less a
+threshold, and ever more slowly as it gets there. Once ``node`` passes the
+switching point, Y falls and the pull-up takes ``node`` to VDD. This second
+edge is the slow one. It is much slower when cold, because the threshold grows
+while VDD stays at 1.08 V, so the library has a Liberty corner at ss, 1.08 V,
+-40 C (Characterisation, Corners).
+
+Sizing
+~~~~~~
+
+The sizes were chosen with the two stated benches of the stress configuration
+(Stated benches, below) run on schematic netlists at the five stress corners.
+``sizing/nsel.tcl`` writes each candidate's netlist, runs the bench decks of
+``benches/`` on it with the kit's models and measures them with the same
+procedures that signoff runs. One group was varied at a time around the
+chosen sizes, and the plan's first probe (one 0.50 um pass device, a 0.15/1.0
+pull-up and a 1.00/0.15 output inverter) was run as well. The table gives the
+worst value of each figure over the five corners, from ``taskset -c 7 tclsh
+sizing/nsel.tcl`` (10 candidates in 303 s). The stress limits are 0.10 V for
+each margin, 10 ns for settling and 10 mV for the node drop.
+
+.. list-table:: Worst of the five stress corners, schematic level
+   :header-rows: 1
+
+   * - Candidate
+     - Change from the chosen sizes
+     - Low margin (V)
+     - High margin (V)
+     - Settling, Y falling (ns)
+     - Settling, Y rising (ns)
+     - Node drop (mV)
+   * - ``centre`` (chosen)
+     - none
+     - 0.405, ss -40 C
+     - 0.552, sf -40 C
+     - 5.00, ss -40 C
+     - 0.34
+     - 0.420
+   * - ``pass_0.50``
+     - pass devices 0.50
+     - 0.376
+     - 0.552
+     - 6.28
+     - 0.35
+     - 0.286
+   * - ``pass_1.04``
+     - pass devices 1.04
+     - 0.428
+     - 0.552
+     - 4.21
+     - 0.34
+     - 0.605
+   * - ``pullup_l_0.13``
+     - pull-up 0.15/0.13
+     - 0.267, sf -40 C
+     - 0.552
+     - 4.42
+     - 0.35
+     - 0.037
+   * - ``pullup_l_0.50``
+     - pull-up 0.15/0.50
+     - 0.370
+     - 0.552
+     - 4.55
+     - 0.33
+     - 0.206
+   * - ``pullup_l_2.00``
+     - pull-up 0.15/2.00
+     - 0.436
+     - 0.550
+     - 5.90
+     - 0.36
+     - 0.848
+   * - ``output_p_0.30``
+     - output pMOS 0.30
+     - 0.404
+     - 0.571
+     - 4.54
+     - 0.54
+     - 0.420
+   * - ``output_p_0.95``
+     - output pMOS 0.95
+     - 0.407
+     - 0.533
+     - 5.86
+     - 0.25
+     - 0.420
+   * - ``output_n_0.74``
+     - output nMOS 0.74
+     - 0.406
+     - 0.539
+     - 5.95
+     - 0.33
+     - 0.410
+   * - ``plan_probe``
+     - pass 0.50, output 1.00/0.15
+     - 0.373
+     - 0.567
+     - 5.29
+     - 0.76
+     - 0.284
+
+Unless a corner is named, the worst low margin and the slowest falling Y are at
+ss, 1.08 V, -40 C, the worst high margin at sf, 1.08 V, -40 C, the slowest
+rising Y at ss, 1.08 V, 125 C and the largest node drop at ff, 1.32 V, 125 C.
+Every candidate meets every limit. The sizes were chosen as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 70
+
+   * - Group
+     - Sizes (um)
+     - Reason
+   * - Pass devices
+     - 0.74
+     - The slow edge is set by how fast a pass device charges ``node`` near
+       VDD less a threshold. At 0.50 um it settles in 6.28 ns, at 0.74 um in
+       5.00 ns and at 1.04 um, the full height of the band, in 4.21 ns with
+       40% more diffusion on A0 and A1 for their drivers to charge.
+   * - Pull-up
+     - 0.15/1.0
+     - The width is the kit's minimum. The length sets how hard a pass device
+       must pull ``node`` down. At 0.13 um the low margin falls to 0.267 V,
+       and settling gains only 0.6 ns. At 2.0 um the margin grows by 0.03 V
+       and settling loses 0.9 ns. 1.0 um keeps most of the margin for the
+       mismatch that the benches do not simulate.
+   * - Output inverter
+     - 1.04/0.55
+     - A wide nMOS and a narrow pMOS put the switching point low, which the
+       slow edge needs. An nMOS of 0.74 um slows it to 5.95 ns and a pMOS of
+       0.95 um to 5.86 ns. A pMOS of 0.30 um speeds it to 4.54 ns, but the
+       rising Y then settles in 0.54 ns and drives a load half as well.
+   * - Select inverter
+     - 0.42/0.55
+     - As in ``evt_tgsel_1``. It only switches the gates of the pass devices,
+       and it was not varied.
+
+The figures are schematic-level, without wiring. Only one group was varied at
+a time, and no mismatch was run. The extracted cell settles in 5.34 ns at ss,
+1.08 V, -40 C against 5.00 ns for its schematic (Stated benches, below).
+
+Layout
+~~~~~~
+
+The cell is 8 sites wide (3.84 by 3.36 um, 12.90 um2) and is drawn by
+``cells/evt_nsel_1.tcl``. From left to right it holds the select inverter,
+the pass strip in the nMOS band (A0, the ``sel_b`` gate, ``node``, the S gate,
+A1) with the pull-up above it in the pMOS band, and the output inverter at
+the right edge. The pull-up shares its source with the output pMOS. The nMOS
+band sets the width, because its three diffusions side by side need 3.57 um,
+more than the 3.36 um of 7 sites. Every wire is on Metal1 or poly, so all
+eight Metal2 tracks over the cell stay free. No device is wider than one
+finger.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Metal1 track (y)
+     - Extent in x (um)
+     - Metal2 tracks (x)
+   * - A0
+     - 2 (0.84)
+     - 0.575 to 1.345
+     - 0.72, 1.20
+   * - A1
+     - 3 (1.26)
+     - 2.015 to 2.785
+     - 2.16, 2.64
+   * - S
+     - 4 (1.68)
+     - 0.095 to 0.865
+     - 0.24, 0.72
+   * - Y
+     - 5 (2.10)
+     - 2.975 to 3.745
+     - 3.12, 3.60
+
+Note that S and A0 share the track at x = 0.72, as A and Y of ``evt_inv_1``
+do, because the 8 sites leave only three tracks left of the pass strip. A
+router that takes that track for one pin leaves the other with one. Each pin
+has its own pair of tracks only in 9 sites.
+
+Two gate contacts lie outside the template's gate-contact band (y = 1.45 to
+1.79). The ``sel_b`` contact (y = 1.15 to 1.31) is exactly 0.14 um above the
+pass nMOS, so it keeps Cnt.e at its limit, and the contact of the pull-up's
+gate (y = 2.02 to 2.18) is 0.55 um below the pull-up's channel. The kit's DRC
+finds nothing on the cell.
+
+Liberty
+~~~~~~~
+
+The arcs are split as for ``evt_tgsel_1``. A0 and A1 each have one
+negative-unate arc with two side states, which the screen finds equal within
+0.1 ps at every corner, and S has one arc of each sense with one state each,
+so the cell has no ``when`` table. Each half period of the characterisation is
+12 ns, long enough for the slow edge to settle within 2% of its rail at
+slow_1p08V_m40C, so a corner of the cell took 71 to 90 s in ``make -j8 all``,
+against 22 s for ``evt_tgsel_1``. The figures at a 40 ps input transition and
+10 fF, from that run, are given below. The rising A0 gives the falling Y.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - A0 to Y, rise/fall (ps)
+     - A1 to Y, rise/fall (ps)
+     - S to Y, A0 high (ps)
+     - S to Y, A0 low (ps)
+     - Y transition, rise/fall (ps)
+   * - typ_1p20V_25C
+     - 130.7/308.7
+     - 125.3/318.2
+     - 124.0/378.2
+     - 157.3/366.3
+     - 106.6/343.6
+   * - slow_1p08V_125C
+     - 195.9/595.2
+     - 187.0/613.0
+     - 186.8/693.1
+     - 239.5/673.9
+     - 165.3/672.8
+   * - slow_1p08V_m40C
+     - 195.7/3851.4
+     - 185.9/3872.9
+     - 186.2/3959.4
+     - 241.3/3935.0
+     - 157.0/3513.4
+   * - fast_1p32V_m40C
+     - 90.1/148.6
+     - 87.0/152.6
+     - 84.4/197.1
+     - 105.8/191.5
+     - 68.9/163.4
+
+The falling Y from A0 takes 6.5 times as long at slow_1p08V_m40C as at
+slow_1p08V_125C, and its transition is 3.5 ns, so you must time a block that
+uses the cell at the cold slow corner too.
+
+Stated benches
+~~~~~~~~~~~~~~
+
+``signoff/stress.toml`` holds the cell to the stress corners of the
+specification with two benches of its own, run on the extracted netlists.
+Each drives A0 through an ``evt_inv_1`` with S and A1 low, and loads Y with
+10 fF.
+
+``restore`` (``benches/restore.sp``) holds two copies of the circuit. In the
+first, the driver's input is swept in 0.1 mV steps from VDD to 0 and back by
+two DC analyses, each of which starts from the state that the last point left.
+Each sweep therefore keeps its state until that state no longer exists, as
+a ramp slower than any time constant of the cell would. A0 sits inside the
+loop, because the pull-up's current flows back through the pass device into
+the driver, so A0 jumps when the state flips. The trip point of a sweep is
+the last level of A0 before Y crosses VDD/2. The low margin ``nm_low_v`` is the
+lower of the two trip points and the high margin ``nm_high_v`` is VDD less the
+higher one, so a level only counts as low or high when it reads right after
+either sweep. In the second copy the driver's input steps at 20 ns and 60 ns,
+and ``settle_ns`` is the later of the two times from A0 crossing VDD/2 until Y
+stays within 10% of VDD of its final rail. ``benches/restore.tcl`` reads the
+three waveform files that the deck writes and prints the three figures.
+
+``restore_static`` (``benches/restore_static.sp``) solves the operating point
+with A0 selected and high and then with A1 selected and high, the other input
+low, and ``benches/restore_static.tcl`` prints the larger drop of ``node``
+below VDD in mV. The deck tightens the tolerances, because a clean drop is
+below a microvolt at the cold corners.
+
+The figures below are from ``signoff run signoff/stress.toml`` on the
+extracted cells. Every figure meets its limit, so the rows nm_low, nm_high,
+settle and node_drop pass.
+
+.. list-table:: evt_nsel_1 at the stress corners, extracted
+   :header-rows: 1
+
+   * - Corner
+     - Trip point, A0 up/down (V)
+     - ``nm_low_v`` (V)
+     - ``nm_high_v`` (V)
+     - ``settle_ns`` (ns)
+     - ``node_drop_mv`` (mV)
+   * - typ_1p20V_25C
+     - 0.531/0.558
+     - 0.531
+     - 0.642
+     - 0.550
+     - 0.0034
+   * - slow_1p08V_125C
+     - 0.481/0.495
+     - 0.481
+     - 0.585
+     - 1.074
+     - 0.0141
+   * - slow_1p08V_m40C
+     - 0.506/0.405
+     - 0.405
+     - 0.574
+     - 5.340
+     - 0.0002
+   * - skew_sf_1p08V_m40C
+     - 0.528/0.418
+     - 0.418
+     - 0.552
+     - 3.105
+     - 0.0005
+   * - fast_1p32V_125C
+     - 0.544/0.601
+     - 0.544
+     - 0.719
+     - 0.177
+     - 0.419
+
+Note that the trip point of the falling sweep lies above that of the rising
+sweep at the typical and fast corners, which is why each margin takes the
+worse trip point rather than a fixed one.
+
+The fault ``pullup_removed`` takes the pull-up out of the layout and the
+schematic alike. Signoff builds its GDS and LEF, and ``restore_static`` then
+gives a node drop of 166.5 to 249.9 mV, worst at slow_1p08V_m40C, so the row
+node_drop fails as it should.
+
+Three own tests compare the benches with a second simulation of the extracted
+cells at slow_1p08V_m40C. Test ``restore-6.0`` runs a transient ramp of 100 us
+each way and finds the trip points at 0.5095 and 0.4024 V against 0.5058 and
+0.4051 V from the sweeps, within its 10 mV. Test ``restore-6.1`` measures both
+settling times with ngspice's own ``meas`` and agrees within 2% (5.340 and
+0.344 ns). Test ``restore-6.2`` divides the pull-up's drain current by its
+output conductance at the operating point and gets the same node drop,
+0.000212 mV.
+
+Against sg13g2_mux2_1 and evt_tgsel_1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make compare`` characterises the kit's extracted ``sg13g2_mux2_1`` at
+typ_1p20V_25C and slow_1p08V_m40C and compares the A0 arc of the three cells
+at a 40 ps input transition and 10 fF (table point 2, 3). Both selectors
+invert, so their rising output follows a falling A0, while the kit cell's
+follows a rising A0. The figures are from a ``make -j4 compare`` run that took
+31 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - ``evt_nsel_1``
+     - ``evt_tgsel_1``
+     - ``sg13g2_mux2_1``
+   * - Area (um2)
+     -
+     - 12.90
+     - 16.13
+     - 18.14
+   * - A0 to output rising (ps)
+     - typ_1p20V_25C
+     - 130.7
+     - 83.2
+     - 113.0
+   * - A0 to output falling (ps)
+     - typ_1p20V_25C
+     - 308.7
+     - 74.8
+     - 136.8
+   * - Output transition, rising/falling (ps)
+     - typ_1p20V_25C
+     - 106.6/343.6
+     - 57.3/41.7
+     - 54.8/50.8
+   * - Energy of A0 with C V\ :sup:`2` of the pin (fJ)
+     - typ_1p20V_25C
+     - 20.27
+     - 11.70
+     - 21.78
+   * - Capacitance of A0 (fF)
+     - typ_1p20V_25C
+     - 5.56
+     - 5.94
+     - 3.09
+   * - Leakage, mean of the input vectors (nW)
+     - typ_1p20V_25C
+     - 0.109
+     - 0.115
+     - 0.225
+   * - A0 to output rising (ps)
+     - slow_1p08V_m40C
+     - 195.7
+     - 126.4
+     - 173.3
+   * - A0 to output falling (ps)
+     - slow_1p08V_m40C
+     - 3851.4
+     - 116.3
+     - 215.3
+   * - Output transition, rising/falling (ps)
+     - slow_1p08V_m40C
+     - 157.0/3513.4
+     - 84.0/62.9
+     - 79.2/75.5
+   * - Energy of A0 with C V\ :sup:`2` of the pin (fJ)
+     - slow_1p08V_m40C
+     - 15.70
+     - 9.45
+     - 17.36
+   * - Capacitance of A0 (fF)
+     - slow_1p08V_m40C
+     - 5.20
+     - 5.84
+     - 2.99
+   * - Leakage, mean of the input vectors (nW)
+     - slow_1p08V_m40C
+     - 0.005
+     - 0.004
+     - 0.011
+
+``evt_nsel_1`` is the smallest of the three (0.71 of the kit cell's area) and
+draws less energy per A0 cycle than the kit cell, but its falling output is
+2.3 times slower than the kit cell's at typ_1p20V_25C and 18 times slower at
+slow_1p08V_m40C. ``evt_tgsel_1`` is faster than both at both corners. You
+should use ``evt_nsel_1`` where area counts and the path has slack at the
+cold slow corner, and ``evt_tgsel_1`` elsewhere.
+
+Running the sweep
+~~~~~~~~~~~~~~~~~
+
+Run the driver from the project's root::
+
+    taskset -c 7 tclsh sizing/nsel.tcl
+
+You can name candidates to run only those (``centre``, ``pass_0.50`` and so
+on, as in the table above). The driver runs one ngspice process at a time with
+one thread and writes everything under ``build/sizing/nsel/``: ``table.txt``
+with the printed rows, and for each candidate its netlist and the run folders
+of both benches at each corner.
