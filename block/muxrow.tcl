@@ -6,8 +6,8 @@ namespace eval muxrow {
     # logic cells and the proc that instantiates each
     variable builders {
         evt_inv_1   muxrow::input_buffers
-        evt_tgsel_1 muxrow::selectors
-        evt_nsel_1  muxrow::restored_selectors
+        evt_tgsel_1 {muxrow::selectors select}
+        evt_nsel_1  {muxrow::selectors restore}
     }
 
     # ports that a logic cell's stage adds: its select and its output word
@@ -145,22 +145,14 @@ proc muxrow::input_buffers {cell} {
     return $lines
 }
 
-# one inverting selector per bit, so y = s ? b : a
-proc muxrow::selectors {cell} {
+# one inverting selector per bit on the inverted words, so the stage's output word is b when its select is high
+proc muxrow::selectors {prefix cell} {
     variable bits
+    variable stage_ports
+    lassign [dict get $stage_ports $cell] select output
     set lines {}
     for {set bit 0} {$bit < $bits} {incr bit} {
-        lappend lines "  $cell select_$bit (.A0(an\[$bit\]), .A1(bn\[$bit\]), .S(s), .Y(y\[$bit\]));"
-    }
-    return $lines
-}
-
-# one restored nMOS selector per bit on the same inverted words, so z = t ? b : a
-proc muxrow::restored_selectors {cell} {
-    variable bits
-    set lines {}
-    for {set bit 0} {$bit < $bits} {incr bit} {
-        lappend lines "  $cell restore_$bit (.A0(an\[$bit\]), .A1(bn\[$bit\]), .S(t), .Y(z\[$bit\]));"
+        lappend lines "  $cell ${prefix}_$bit (.A0(an\[$bit\]), .A1(bn\[$bit\]), .S($select), .Y($output\[$bit\]));"
     }
     return $lines
 }
@@ -190,7 +182,7 @@ proc muxrow::verilog {roles} {
         "  wire \[$top:0\] bn;" \
         ""]
     foreach cell [dict get $roles logic] {
-        lappend lines {*}[[dict get $builders $cell] $cell] ""
+        lappend lines {*}[{*}[dict get $builders $cell] $cell] ""
     }
     lappend lines "endmodule"
     return [join $lines \n]\n

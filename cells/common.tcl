@@ -10,7 +10,7 @@ namespace eval cell {
     if {[info exists ::env(EVT_BUILD)]} {
         set build $::env(EVT_BUILD)
     }
-    namespace export rect
+    namespace export rect contact_rows gate_contact
 }
 
 # paint a rectangle, refusing what Magic would skip without an error
@@ -23,6 +23,31 @@ proc cell::rect {layer x1 y1 x2 y2} {
     }
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     paint $layer
+}
+
+# contact rows of a source or drain, centred in its gate band or pushed to one end;
+# returns the bottom and top of the stack
+proc cell::contact_rows {layer x bottom top {align centre}} {
+    set cont 0.16
+    set rows [expr {($top - $bottom - 0.14 + 0.18) >= 2 * ($cont + 0.18) ? 2 : 1}]
+    set stack [expr {$rows * $cont + ($rows - 1) * 0.18}]
+    switch $align {
+        centre { set y [expr {($bottom + $top - $stack) / 2.0}] }
+        bottom { set y [expr {$bottom + 0.07}] }
+        top    { set y [expr {$top - 0.07 - $stack}] }
+    }
+    set first $y
+    for {set row 0} {$row < $rows} {incr row} {
+        rect $layer $x $y [expr {$x + $cont}] [expr {$y + $cont}]
+        set y [expr {$y + $cont + 0.18}]
+    }
+    return [list $first [expr {$first + $stack}]]
+}
+
+# poly contact with its pad
+proc cell::gate_contact {x y} {
+    rect poly [expr {$x - 0.07}] [expr {$y - 0.07}] [expr {$x + 0.23}] [expr {$y + 0.23}]
+    rect pc $x $y [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
 # Metal1 track y, in cell coordinates

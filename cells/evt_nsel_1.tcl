@@ -1,7 +1,7 @@
 # evt_nsel_1 generator
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-namespace import cell::rect
+namespace import cell::rect cell::contact_rows cell::gate_contact
 
 # device widths and the pull-up length, um
 set width_select_n 0.42
@@ -11,31 +11,6 @@ set width_pullup_p 0.15
 set length_pullup  1.0
 set width_out_n    1.04
 set width_out_p    0.55
-
-# contact rows of a source or drain, centred in its gate band or pushed to one end;
-# returns the bottom and top of the stack
-proc contact_rows {layer x bottom top {align centre}} {
-    set cont 0.16
-    set rows [expr {($top - $bottom - 0.14 + 0.18) >= 2 * ($cont + 0.18) ? 2 : 1}]
-    set stack [expr {$rows * $cont + ($rows - 1) * 0.18}]
-    switch $align {
-        centre { set y [expr {($bottom + $top - $stack) / 2.0}] }
-        bottom { set y [expr {$bottom + 0.07}] }
-        top    { set y [expr {$top - 0.07 - $stack}] }
-    }
-    set first $y
-    for {set row 0} {$row < $rows} {incr row} {
-        rect $layer $x $y [expr {$x + $cont}] [expr {$y + $cont}]
-        set y [expr {$y + $cont + 0.18}]
-    }
-    return [list $first [expr {$first + $stack}]]
-}
-
-# poly contact with its pad
-proc gate_contact {x y} {
-    rect poly [expr {$x - 0.07}] [expr {$y - 0.07}] [expr {$x + 0.23}] [expr {$y + 0.23}]
-    rect pc $x $y [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
 
 cell::generate evt_nsel_1 8 {
     set cont    0.16

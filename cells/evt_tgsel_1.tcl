@@ -1,7 +1,7 @@
 # evt_tgsel_1 generator
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-namespace import cell::rect
+namespace import cell::rect cell::contact_rows cell::gate_contact
 
 # device widths, um
 set width_select_n 0.42
@@ -10,26 +10,6 @@ set width_pass_n   0.46
 set width_pass_p   0.60
 set width_out_n    0.74
 set width_out_p    0.95
-
-# contact rows of a source or drain, centred in its gate band; returns the bottom and top of the stack
-proc contact_rows {layer x bottom top} {
-    set cont 0.16
-    set rows [expr {($top - $bottom - 0.14 + 0.18) >= 2 * ($cont + 0.18) ? 2 : 1}]
-    set stack [expr {$rows * $cont + ($rows - 1) * 0.18}]
-    set y [expr {($bottom + $top - $stack) / 2.0}]
-    set first $y
-    for {set row 0} {$row < $rows} {incr row} {
-        rect $layer $x $y [expr {$x + $cont}] [expr {$y + $cont}]
-        set y [expr {$y + $cont + 0.18}]
-    }
-    return [list $first [expr {$first + $stack}]]
-}
-
-# poly contact with its pad
-proc gate_contact {x y} {
-    rect poly [expr {$x - 0.07}] [expr {$y - 0.07}] [expr {$x + 0.23}] [expr {$y + 0.23}]
-    rect pc $x $y [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
 
 cell::generate evt_tgsel_1 10 {
     set cont    0.16
