@@ -130,8 +130,8 @@ of a two-row case against a count of its sites.
 Size
 ----
 
-From ``.ci/run`` on a clean clone of this change, pinned to two cores with
-``taskset -c 0,1``:
+From ``.ci/run`` on a clean clone of the change that added ``evt_nsel_1``
+(commit 344736c), pinned to two cores with ``taskset -c 0,1``:
 
 .. list-table::
    :header-rows: 1
@@ -140,20 +140,20 @@ From ``.ci/run`` on a clean clone of this change, pinned to two cores with
    * - Figure
      - Value
    * - core
-     - 20.64 x 16.80 um (346.8 um2), 5 rows of 43 sites
+     - 24.96 x 20.16 um (503.2 um2), 6 rows of 52 sites
    * - die
-     - 27.36 x 23.52 um
+     - 31.68 x 26.88 um
    * - logic cells
-     - 16 ``evt_inv_1`` and 8 ``evt_tgsel_1`` (206.4 um2)
+     - 16 ``evt_inv_1``, 8 ``evt_tgsel_1`` and 8 ``evt_nsel_1`` (309.7 um2)
    * - taps and fillers
-     - 10 ``evt_tap`` (32.3 um2), 25 fillers
+     - 12 ``evt_tap`` (38.7 um2), 35 fillers
    * - utilisation
-     - 59.5% of the core for logic cells, 68.8% with the taps
+     - 61.5% of the core for logic cells, 69.2% with the taps
    * - routing
-     - 296 um of wire (168 um on Metal2, 128 um on Metal3), 110 vias, no
+     - 551 um of wire (365 um on Metal2, 186 um on Metal3), 173 vias, no
        violation left by the detailed router
    * - flow time
-     - 1 s for ``block/flow.tcl``
+     - 2 s for ``block/flow.tcl``
 
 Three further runs of the same flow, not part of CI, show its range. They were
 made with the earlier block of 16 ``evt_inv_1`` and no selector. With

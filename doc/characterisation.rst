@@ -128,7 +128,10 @@ A run fails, and no table is written, when ngspice reports an error or a
 measurement fails, when a printed value is not a number, when a point is
 missing or printed twice, or when the output has not settled at either end of
 a half period. Raise the cell's half period in ``char/cells.tcl`` if a slow
-cell fails to settle.
+cell fails to settle. It is 2 ns for most cells and 12 ns for ``evt_nsel_1``,
+whose slow edge needs several nanoseconds at slow_1p08V_m40C. Each run goes one
+print step past the end of its second half period, so that the output level
+at that end is read inside the run.
 
 Side states
 -----------
@@ -272,8 +275,9 @@ cell is characterised for comparison::
 Run time
 --------
 
-On 2 cores (``taskset -c 6,7 make -j2 lib`` after removing ``build/char``,
-``build/lib`` and ``build/verilog``) the three corners took 52 s. That was 55
-ngspice runs and 613 points, 538 of them ``evt_tgsel_1``, whose corners took
-20.3 s to 29.4 s each. The hidden-state runs account for 18 of the runs and
-90 of the points.
+On 2 cores (``taskset -c 0,1 make -j2 lib`` in a clean clone of commit
+344736c, after removing ``build/char``, ``build/lib`` and ``build/verilog``)
+the four corners took 301 s. That was 137 ngspice runs and 1,565 points:
+716 points of ``evt_nsel_1``, whose corners took 84 to 112 s each because
+every half period is 12 ns, 741 of ``evt_tgsel_1`` at 27 to 32 s a
+corner, and 108 of ``evt_inv_1``.
