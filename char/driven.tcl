@@ -10,16 +10,17 @@ namespace eval driven {
     variable states {positive {A0 1 A1 0} negative {A0 0 A1 1}}
 }
 
-# deck of S rising and falling, once with A0 and A1 held by sources and once by inverters
-# returns the deck text; it echoes one line with the delays of every state and driver
-proc driven::select_deck {cell netlist driver driver_netlist corner slew load} {
+# deck of S rising and falling, once with A0 and A1 held by sources and once by inverters,
+# each edge given a half period in ns; returns the deck text, which echoes one line with
+# the delays of every state and driver
+proc driven::select_deck {cell netlist driver driver_netlist corner slew load {half 2.0}} {
     variable states
     set vdd [dict get $corner vdd]
     set mid [expr {$vdd / 2.0}]
     set ramp [settings::ramp $slew]
     set t1 0.1
-    set t2 2.1
-    set stop 4.1
+    set t2 [expr {$t1 + $half}]
+    set stop [expr {$t2 + $half}]
 
     set lines [spice::header "$cell select arcs, data from $driver, [dict get $corner name]" $corner $netlist]
     lappend lines ".include [file normalize $driver_netlist]"

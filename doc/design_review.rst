@@ -366,3 +366,62 @@ schematic decks at the five stress corners.
        input passes an nMOS device. Full-swing nets are just-inside cases.
      - pending (``release1:deck:restoration``,
        ``release1:pair:restoration``)
+
+Review of the restored nMOS selector
+------------------------------------
+
+A fresh reading of ``evt_nsel_1``, its stress benches and its Liberty ran
+ngspice on the extracted cell at every stress corner, with netlist variants of
+the pull-up and the output inverter, mismatch samples of the step bench and
+OpenSTA on a chain through the cell. The bench conditions held up: selecting
+A1 instead of A0 or holding the unselected input high moved no figure past
+0.5%, other edge rates at the driver moved settling by at most 60 ps, a
+pull-up that is too strong, too weak or gated by S failed a row, and 500
+mismatch samples at ss and sf, -40 C settled within 9.46 ns. The reading of
+the trip points from the DC sweeps was within 2.5 mV of an ideal-source sweep
+on the optimistic side, and the Liberty tables matched a separate ngspice run
+at slow_1p08V_m40C to the last printed digit. The rows below are the cases
+that failed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The library's ``max_transition`` and the end of its slew axis are
+       0.4 ns, but the falling Y of ``evt_nsel_1`` takes 2.1 to 6.5 ns at
+       every point of slow_1p08V_m40C and up to 1.39 ns at slow_1p08V_125C.
+       OpenSTA flags Y and the receiving pin even at 2.9 fF, and times an
+       ``evt_inv_1`` behind the cell 35% slower than ngspice at
+       slow_1p08V_m40C.
+     - medium
+     - None in this change. Extending the slew axis to about 6.5 ns would
+       lengthen every cell's half period and its characterisation time
+       several fold. The selector guide states the violation and how to
+       treat it.
+     - test ``slew-1.0`` (the chain is timed) and the listed miss
+       ``miss-slew-1.0``, which fails
+   * - N2
+     - A pull-up tied on (gate at VSS) passes every stress row at every
+       corner (low margin 0.396 V, settling 0.62 ns, node drop 0.42 mV) and
+       draws 2.7 to 6.4 uA of static current with the selected input low.
+     - low
+     - It is a case for the restoration rule, whose just-past cases include a
+       pull-up tied on and one gated by S (row 23). No locked stress row
+       bounds static current.
+     - pending (``release1:deck:restoration``,
+       ``release1:pair:restoration``)
+   * - N3
+     - With ``evt_inv_1`` on A0 and A1 the fast select edges of
+       ``evt_nsel_1`` take 11% to 14% longer than the tables at both slow
+       corners, as in case T1.
+     - low
+     - None in the tables, for the reason given in T1. The selector guide
+       gives the driven figures.
+     - test ``driven-2.1`` and the listed miss ``miss-driven-1.1``, which
+       fails

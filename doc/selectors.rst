@@ -1015,6 +1015,28 @@ The falling Y from A0 takes 6.5 times as long at slow_1p08V_m40C as at
 slow_1p08V_125C, and its transition is 3.5 ns, so you must time a block that
 uses the cell at the cold slow corner too.
 
+Note that the falling Y is slower than the library's ``max_transition`` of
+0.4 ns, which is also the end of the slew axis, at every table point of
+slow_1p08V_m40C (2.1 to 6.5 ns) and at most points of slow_1p08V_125C. OpenSTA
+therefore flags Y and the pin that it drives at both slow corners, even with
+the smallest load, and a buffer cannot help because the slow edge is Y itself.
+It also times the receiving cell beyond the end of its tables. A design review
+found the STA arrival of an ``evt_inv_1`` behind the cell 35% above ngspice at
+slow_1p08V_m40C. The listed miss ``miss-slew-1.0`` times such a chain with
+OpenSTA and fails on these violations. Until the tables reach that far, you
+should keep the cell's output on paths that are not timed at the slow corners
+or accept the violations knowingly, and expect the receiving cell's delay to
+be pessimistic.
+
+The select arcs are taken with ideal sources on A0 and A1, as for
+``evt_tgsel_1`` (Driven data inputs). With an ``evt_inv_1`` on each data input,
+bench ``char/driven.tcl`` gives 211.4 and 267.9 ps for the two fast select
+edges at slow_1p08V_m40C (40 ps, 10 fF) against 186.2 and 241.3 ps in the
+tables, 11% to 14% more. The slow edges (about 3.95 ns) move by less than
+0.1%. Test ``driven-2.1`` holds the ideal half of that bench to the tables, and
+the listed miss ``miss-driven-1.1`` compares the driven half with them and
+fails.
+
 Stated benches
 ~~~~~~~~~~~~~~
 

@@ -96,4 +96,29 @@ test driven-2.0 {with ideal data sources the bench gives the slow select tables 
     set report
 } -result {positive_rise 1 positive_fall 1 negative_rise 1 negative_fall 1}
 
+# The same bench on evt_nsel_1 at slow_1p08V_m40C, where its slow select edge takes
+# about 4 ns, so each S edge gets the cell's own 12 ns half period.
+test driven-2.1 {with ideal data sources the bench gives the cold select tables of evt_nsel_1 back} -body {
+    set corner [corners::find [file join $root signoff evtrak.toml] slow_1p08V_m40C]
+    set deck [driven::select_deck evt_nsel_1 [file join $root build extracted evt_nsel_1.spice] \
+        evt_inv_1 [file join $root build extracted evt_inv_1.spice] $corner 0.04 0.01 12.0]
+    set delays [driven::delays [spice::run [file join $driven_work nsel_cold] $deck]]
+    set out [open [file join $driven_work nsel_cold.dict] w]
+    puts $out $delays
+    close $out
+
+    set library [read_library [file join $root build lib evtrak_slow_1p08V_m40C.lib]]
+    set report {}
+    foreach sense {positive negative} {
+        foreach edge {rise fall} {
+            set table [driven::table_delay $library evt_nsel_1 $sense $edge 2 3]
+            lappend report ${sense}_$edge [driven::agrees $table [dict get $delays ${sense}_ideal_$edge]]
+            puts [format "  driven: evt_nsel_1 %s S %s, table %.1f ps, ideal sources %.1f ps, inverters %.1f ps" \
+                $sense $edge [expr {$table * 1000}] [expr {[dict get $delays ${sense}_ideal_$edge] * 1000}] \
+                [expr {[dict get $delays ${sense}_driven_$edge] * 1000}]]
+        }
+    }
+    set report
+} -result {positive_rise 1 positive_fall 1 negative_rise 1 negative_fall 1}
+
 cleanupTests

@@ -1,0 +1,63 @@
+# Output slew of evt_nsel_1 in STA
+
+package require tcltest
+namespace import -force tcltest::*
+
+set slew_work [file join $work slew]
+file mkdir $slew_work
+
+# time a chain of evt_inv_1, evt_nsel_1 and evt_inv_1 with OpenSTA at one corner,
+# 40 ps into the chain and 10 fF at its end; returns the arrival in ns and the
+# pins over their slew limit as {pin limit slew}
+proc sta_chain {corner} {
+    global slew_work root
+    set netlist [file join $slew_work chain.v]
+    set out [open $netlist w]
+    puts $out [join {
+        "module chain (in, s, a1, out);"
+        "  input in, s, a1;"
+        "  output out;"
+        "  wire a0, y;"
+        "  evt_inv_1 driver (.A(in), .Y(a0));"
+        "  evt_nsel_1 selector (.A0(a0), .A1(a1), .S(s), .Y(y));"
+        "  evt_inv_1 receiver (.A(y), .Y(out));"
+        "endmodule"
+    } \n]
+    close $out
+
+    set script [file join $slew_work chain_$corner.tcl]
+    set out [open $script w]
+    puts $out [join [list \
+        "read_liberty [file join $root build lib evtrak_$corner.lib]" \
+        "read_verilog $netlist" \
+        "link_design chain" \
+        "set_input_transition 0.04 \[all_inputs\]" \
+        "set_load 0.010 \[get_ports out\]" \
+        "set_case_analysis 0 \[get_ports s\]" \
+        "set_case_analysis 0 \[get_ports a1\]" \
+        "report_checks -unconstrained -from \[get_ports in\] -to \[get_ports out\] -fall_through \[get_pins receiver/A\] -digits 4" \
+        "report_check_types -max_slew -violators"] \n]
+    close $out
+    set output [exec sta -no_init -no_splash -exit $script 2>@1]
+
+    if {![regexp -line {^\s*(-?[0-9.]+)\s+data arrival time} $output -> arrival]} {
+        error "sta: no arrival time in the report of $corner: $output"
+    }
+    if {![regexp {selector/Y \(evt_nsel_1\)} $output]} {
+        error "sta: the path of $corner does not pass the selector"
+    }
+    set over {}
+    foreach {- pin limit slew} [regexp -all -inline -line {^(\S+)\s+([0-9.]+)\s+([0-9.]+)\s+-[0-9.]+ \(VIOLATED\)} $output] {
+        lappend over [list $pin $limit $slew]
+    }
+    return [dict create arrival $arrival over $over]
+}
+
+test slew-1.0 {the chain through evt_nsel_1 is timed at both slow corners, slower when cold} -body {
+    set cold [dict get [sta_chain slow_1p08V_m40C] arrival]
+    set hot [dict get [sta_chain slow_1p08V_125C] arrival]
+    puts [format "  slew: chain arrival %.3f ns at slow_1p08V_m40C, %.3f ns at slow_1p08V_125C" $cold $hot]
+    expr {$cold > $hot && $hot > 0}
+} -result 1
+
+cleanupTests
