@@ -1114,6 +1114,14 @@ Note that the trip point of the falling sweep lies above that of the rising
 sweep at the typical and fast corners, which is why each margin takes the
 worse trip point rather than a fixed one.
 
+The limits hold at the specification's 10 fF. The design review of the cell
+(Design review, N1 to N3) also ran the step part of the bench with 40 fF, the
+largest load of the Liberty tables, and the cell then settled in 10.02 ns at
+ss, 1.08 V, -40 C. In 300 mismatch samples of the kit's models at that corner
+and 10 fF the slowest sample settled in 9.46 ns. Neither run is part of the
+benches, so you should keep the load of an ``evt_nsel_1`` well below 40 fF where
+the cold slow corner matters.
+
 The fault ``pullup_removed`` takes the pull-up out of the layout and the
 schematic alike. Signoff builds its GDS and LEF, and ``restore_static`` then
 gives a node drop of 166.5 to 249.9 mV, worst at slow_1p08V_m40C, so the row
