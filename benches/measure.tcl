@@ -96,7 +96,7 @@ proc restore::trip_point {wave direction vdd} {
     if {$directions ne [list $expected]} {
         error "Y must $expected once through VDD/2 as A0 is swept $direction, but its crossings are {$directions}"
     }
-    return [lindex $a0 [expr {int(floor([lindex $edges 0 0]))}]]
+    return [lindex $a0 [expr {int(ceil([lindex $edges 0 0])) - 1}]]
 }
 
 # static noise margins: a level must read right whichever way the input came,

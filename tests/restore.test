@@ -195,6 +195,11 @@ test restore-2.6 {an output that switches the wrong way in a sweep fails} -body 
     restore::trip_point $wave up 1.08
 } -returnCodes error -match glob -result {*crossings are {rise}}
 
+test restore-2.7 {an output that lands on VDD/2 at a sweep point takes the trip point from the point before} -body {
+    set wave [dict create v(a0_sweep) {0.40 0.45 0.50 0.55} v(y_sweep) {1.08 1.08 0.54 0.0}]
+    restore::trip_point $wave up 1.08
+} -result 0.45
+
 # settling
 test restore-3.0 {the settling time is the worse edge, whichever edge is slower} -body {
     lmap pair {{3.0 1.0} {1.0 3.0}} {
