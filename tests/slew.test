@@ -8,9 +8,12 @@ file mkdir $slew_work
 
 # time a chain of evt_inv_1, evt_nsel_1 and evt_inv_1 with OpenSTA at one corner,
 # 40 ps into the chain and 10 fF at its end; returns the arrival in ns and the
-# pins over their slew limit as {pin limit slew}
+# pins over their slew limit as {pin limit slew}, once per corner for this test run
 proc sta_chain {corner} {
-    global slew_work root
+    global slew_work root sta_chains
+    if {[info exists sta_chains($corner)]} {
+        return $sta_chains($corner)
+    }
     set netlist [file join $slew_work chain.v]
     set out [open $netlist w]
     puts $out [join {
@@ -50,7 +53,8 @@ proc sta_chain {corner} {
     foreach {- pin limit slew} [regexp -all -inline -line {^(\S+)\s+([0-9.]+)\s+([0-9.]+)\s+-[0-9.]+ \(VIOLATED\)} $output] {
         lappend over [list $pin $limit $slew]
     }
-    return [dict create arrival $arrival over $over]
+    set sta_chains($corner) [dict create arrival $arrival over $over]
+    return $sta_chains($corner)
 }
 
 test slew-1.0 {the chain through evt_nsel_1 is timed at both slow corners, slower when cold} -body {
