@@ -4,7 +4,7 @@ SHELL := /bin/bash
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-CELLS := evt_inv_1 evt_tgsel_1 evt_nsel_1 evt_tap
+CELLS := evt_inv_1 evt_tgsel_1 evt_nsel_1 evt_ebufn_1 evt_tap
 FILLS := evt_fill_1 evt_fill_2 evt_fill_4
 ALL_CELLS := $(CELLS) $(FILLS)
 
@@ -99,18 +99,22 @@ $(BLOCK)/muxrow.gds: block/merge.py $(BLOCK)/muxrow.def $(GDS) $(LEF)
 
 block: $(BLOCK)/muxrow.gds
 
-# both selectors against the kit's mux2_1, and against each other, outside make all
+# own cells against their nearest kit cells, outside make all
 COMPARE_CORNERS := typ_1p20V_25C slow_1p08V_m40C
+KIT_CELLS := sg13g2_mux2_1 sg13g2_ebufn_2
 KIT_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
 
-build/extracted/sg13g2_mux2_1.spice:
+build/extracted/sg13g2_%.spice:
 	@mkdir -p build/log
-	signoff extract signoff/evtrak.toml sg13g2_mux2_1 >build/log/extract_kit.log 2>&1 || { cat build/log/extract_kit.log; exit 1; }
+	signoff extract signoff/evtrak.toml sg13g2_$* >build/log/extract_sg13g2_$*.log 2>&1 || { cat build/log/extract_sg13g2_$*.log; exit 1; }
 
-build/compare/%/sg13g2_mux2_1.dict: build/extracted/sg13g2_mux2_1.spice $(CHAR) $(CORNER_FILES)
+define kit_rules
+build/compare/%/$(1).dict: build/extracted/$(1).spice $$(CHAR) $$(CORNER_FILES)
 	@mkdir -p build/log/char
-	tclsh char/char.tcl sg13g2_mux2_1 $* -netlist $< -lef $(KIT_LEF) -out $@ -run build/compare/$*/sg13g2_mux2_1 \
-		>build/log/char/sg13g2_mux2_1_$*.log 2>&1 || { tail -20 build/log/char/sg13g2_mux2_1_$*.log; exit 1; }
+	tclsh char/char.tcl $(1) $$* -netlist $$< -lef $$(KIT_LEF) -out $$@ -run build/compare/$$*/$(1) \
+		>build/log/char/$(1)_$$*.log 2>&1 || { tail -20 build/log/char/$(1)_$$*.log; exit 1; }
+endef
+$(foreach cell,$(KIT_CELLS),$(eval $(call kit_rules,$(cell))))
 
 build/compare/%/selectors.txt: build/compare/%/sg13g2_mux2_1.dict build/char/%/evt_tgsel_1.dict \
 		build/char/%/evt_nsel_1.dict char/compare.tcl
@@ -120,8 +124,12 @@ build/compare/%/selectors.txt: build/compare/%/sg13g2_mux2_1.dict build/char/%/e
 	tclsh char/compare.tcl build/char/$*/evt_nsel_1.dict A0 Y build/char/$*/evt_tgsel_1.dict A0 Y 2 3 >>$@
 	cat $@
 
-compare: $(COMPARE_CORNERS:%=build/compare/%/selectors.txt)
-.SECONDARY: $(COMPARE_CORNERS:%=build/compare/%/sg13g2_mux2_1.dict)
+build/compare/%/ebufn.txt: build/compare/%/sg13g2_ebufn_2.dict build/char/%/evt_ebufn_1.dict char/compare.tcl
+	tclsh char/compare.tcl build/char/$*/evt_ebufn_1.dict A Z $< A Z 2 3 >$@
+	cat $@
+
+compare: $(COMPARE_CORNERS:%=build/compare/%/selectors.txt) $(COMPARE_CORNERS:%=build/compare/%/ebufn.txt)
+.SECONDARY: $(foreach corner,$(COMPARE_CORNERS),$(KIT_CELLS:%=build/compare/$(corner)/%.dict))
 
 # copy the rebuilt abstracts over the committed ones
 views: all

@@ -1,4 +1,4 @@
-# Restore bench measurements
+# Stress bench measurements
 
 namespace eval restore {
     variable benches [file dirname [file normalize [info script]]]
@@ -214,4 +214,42 @@ proc restore::vdd {} {
         error "SIGNOFF_VDD is not a positive number"
     }
     return $::env(SIGNOFF_VDD)
+}
+
+# tri-state buffer with its driver off
+namespace eval ebufn {
+    variable states {z0_a0 z0_a1 z1_a0 z1_a1}
+}
+
+# current through the Z source in one state, one operating point
+proc ebufn::state_current {path} {
+    set values [dict get [restore::read_wrdata $path {iz}] iz]
+    if {[llength $values] != 1} {
+        error "$path holds [llength $values] operating points, not one"
+    }
+    return [lindex $values 0]
+}
+
+# largest current into or out of Z over the four states, in nA, with the state and its signed current
+# A positive current leaves the cell at Z, into the source that holds it.
+proc ebufn::off_leakage {folder} {
+    variable states
+    set worst ""
+    foreach state $states {
+        set current [ebufn::state_current [file join $folder ebufn_off_$state.dat]]
+        if {$worst eq "" || abs($current) > abs([lindex $worst 1])} {
+            set worst [list $state $current]
+        }
+    }
+    lassign $worst state current
+    return [list [expr {1e9 * abs($current)}] $state [expr {1e9 * $current}]]
+}
+
+# words for a state name such as z1_a0
+proc ebufn::describe {state} {
+    if {![regexp {^z([01])_a([01])$} $state -> z a]} {
+        error "no state $state"
+    }
+    set levels {low "at VDD"}
+    return "Z [lindex $levels $z] and A [lindex $levels $a]"
 }

@@ -8,12 +8,14 @@ namespace eval muxrow {
         evt_inv_1   muxrow::input_buffers
         evt_tgsel_1 {muxrow::selectors select}
         evt_nsel_1  {muxrow::selectors restore}
+        evt_ebufn_1 muxrow::bus_drivers
     }
 
-    # ports that a logic cell's stage adds: its select and its output word
+    # ports that a logic cell's stage adds: its select, and its output word or bit
     variable stage_ports {
-        evt_tgsel_1 {s y}
-        evt_nsel_1  {t z}
+        evt_tgsel_1 {s y word}
+        evt_nsel_1  {t z word}
+        evt_ebufn_1 {e bus bit}
     }
 
     # LEF classes that the flow places, not the netlist
@@ -157,6 +159,18 @@ proc muxrow::selectors {prefix cell} {
     return $lines
 }
 
+# two tri-state drivers on one shared bus with opposite enables, so the bus carries bit 0 of
+# the inverted a word while e is low and of the inverted b word while e is high
+proc muxrow::bus_drivers {cell} {
+    variable stage_ports
+    lassign [dict get $stage_ports $cell] enable bus
+    return [list \
+        "  wire ${enable}_b;" \
+        "  evt_inv_1 bus_enable (.A($enable), .Y(${enable}_b));" \
+        "  $cell bus_a (.A(an\[0\]), .TE_B($enable), .Z($bus));" \
+        "  $cell bus_b (.A(bn\[0\]), .TE_B(${enable}_b), .Z($bus));"]
+}
+
 # the structural Verilog of muxrow
 proc muxrow::verilog {roles} {
     variable builders
@@ -169,9 +183,10 @@ proc muxrow::verilog {roles} {
     set declarations [list "  input \[$top:0\] a;" "  input \[$top:0\] b;"]
     foreach cell [dict get $roles logic] {
         if {[dict exists $stage_ports $cell]} {
-            lassign [dict get $stage_ports $cell] select output
+            lassign [dict get $stage_ports $cell] select output width
             lappend ports $select $output
-            lappend declarations "  input $select;" "  output \[$top:0\] $output;"
+            set range [expr {$width eq "bit" ? "" : "\[$top:0\] "}]
+            lappend declarations "  input $select;" "  output $range$output;"
         }
     }
     set lines [list \

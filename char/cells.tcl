@@ -32,6 +32,9 @@ cells::logic evt_tgsel_1 {Y "!((S&A1)|(!S&A0))"}
 # ss, 1.08 V, -40 C with 10 fF, so each half period is long enough for Y to settle within 2% of its rail.
 cells::logic evt_nsel_1 {Y "!((S&A1)|(!S&A0))"} half_ns 12.0
 
+# tri-state buffer, floating while TE_B is high
+cells::logic evt_ebufn_1 {Z "A"} three_state {Z "TE_B"}
+
 # cells with no logic
 cells::physical evt_tap    tap
 cells::physical evt_fill_1 filler
@@ -41,3 +44,4 @@ cells::physical evt_fill_4 filler
 # nearest kit cells, characterised the same way for comparison
 cells::logic sg13g2_inv_1 {Y "!A"}
 cells::logic sg13g2_mux2_1 {X "(S&A1)|(!S&A0)"}
+cells::logic sg13g2_ebufn_2 {Z "A"} three_state {Z "TE_B"}

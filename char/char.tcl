@@ -91,7 +91,7 @@ proc char::run_arc {run cell ports corner netlist pin output sense state points 
 }
 
 # energy and input charge of a toggle in one hidden state, at every input transition
-proc char::run_toggle {run cell ports corner netlist pin outputs state half supply} {
+proc char::run_toggle {run cell ports corner netlist pin outputs state half supply {three_state {}}} {
     set vdd [dict get $corner vdd]
     set load [lindex $settings::loads 0]
 
@@ -116,7 +116,12 @@ proc char::run_toggle {run cell ports corner netlist pin outputs state half supp
     set levels [dict create]
     set keys {q1 q2 c1 c2}
     dict for {output function} $outputs {
-        dict set levels $output [logic::value $function [dict replace $state $pin 0]]
+        set vector [dict replace $state $pin 0]
+        if {[dict exists $three_state $output] && [logic::value [dict get $three_state $output] $vector]} {
+            dict set levels $output float
+        } else {
+            dict set levels $output [logic::value $function $vector]
+        }
         foreach window {1 2} {
             lappend keys b${window}_$output e${window}_$output
         }
@@ -130,6 +135,170 @@ proc char::run_toggle {run cell ports corner netlist pin outputs state half supp
         lappend result $figures
     }
     return $result
+}
+
+# side states in which an enable pin switches a three-state output between driving and floating,
+# each as a dict of the state, the pin's disabling level and the level that the output is enabled to
+proc char::enable_states {function condition pin inputs} {
+    set result {}
+    foreach state [logic::vectors [lsearch -all -inline -not -exact $inputs $pin]] {
+        set low  [logic::value $condition [dict replace $state $pin 0]]
+        set high [logic::value $condition [dict replace $state $pin 1]]
+        if {$low == $high} {
+            continue
+        }
+        set disabled [expr {$high ? 1 : 0}]
+        set value [logic::value $function [dict replace $state $pin [expr {!$disabled}]]]
+        lappend result [dict create state $state disabled $disabled value $value]
+    }
+    if {![llength $result]} {
+        error "char: $pin never switches the output between driving and floating"
+    }
+    if {[llength [lsort -unique [lmap entry $result {dict get $entry disabled}]]] > 1} {
+        error "char: $pin disables the output at either level, which no timing sense describes"
+    }
+    return $result
+}
+
+# static supply current of a vector, from the leakage runs
+proc char::static_current {supply vector} {
+    set key [char::vector_key $vector]
+    if {![dict exists $supply $key]} {
+        error "char: no leakage run for $key"
+    }
+    return [dict get $supply $key]
+}
+
+# enable and disable figures of a three-state output for one enable pin, in every side state
+proc char::run_three_state {run cell ports corner netlist pin output function condition inputs half supply} {
+    set vdd [dict get $corner vdd]
+    set points [char::grid]
+    set load [lindex $settings::loads 0]
+    set keys {d1 s1 q1 q2 c1 c2 b1 e1 b2 e2}
+    set result {}
+    foreach entry [char::enable_states $function $condition $pin $inputs] {
+        dict with entry {}
+        set tag [join [list $pin $output {*}[string map {" " ""} $state]] _]
+        set leaks [list \
+            [char::static_current $supply [dict replace $state $pin [expr {!$disabled}]]] \
+            [char::static_current $supply [dict replace $state $pin $disabled]]]
+
+        # enable edge at every table point, then the disable edge with the output floating
+        lassign [spice::enable_deck $cell $ports $corner $netlist $pin $output $state $points $half \
+            $disabled $value] deck times
+        set folder [file join $run enable_$tag]
+        puts "  ngspice: $cell $pin enabling $output, side state {$state}, [llength $points] points"
+        set log [spice::run $folder $deck]
+        set enable {}
+        foreach raw [spice::parse $log $keys [llength $points]] point $points {
+            lassign $point slew point_load
+            if {[catch {measure::enable_point $raw $vdd $value $disabled $point_load $times $leaks} figures]} {
+                error "$cell $pin enabling $output at slew $slew ns, load $point_load pF: $figures (run in $folder)"
+            }
+            lappend enable $figures
+        }
+
+        # disable edge with the output held, one run per input transition
+        set deck [spice::disable_deck $cell $ports $corner $netlist $pin $output $state \
+            $settings::slews $half $disabled]
+        set folder [file join $run disable_$tag]
+        puts "  ngspice: $cell $pin disabling $output, side state {$state}, [llength $settings::slews] transitions"
+        set log [spice::run $folder $deck]
+        set disable {}
+        foreach raw [spice::parse $log {on off d1 s1} [llength $settings::slews]] slew $settings::slews {
+            if {[catch {measure::disable_point $raw} figures]} {
+                error "$cell $pin disabling $output at slew $slew ns: $figures (run in $folder)"
+            }
+            lappend disable $figures
+        }
+        lappend result [dict merge $entry [dict create enable $enable disable $disable]]
+    }
+    return $result
+}
+
+# tables of the enable and disable arcs from the runs of each side state: the slowest state of
+# each output edge. A disable rises when the output leaves 0 and falls when it leaves 1.
+proc char::three_state_tables {runs} {
+    set disabled [dict get [lindex $runs 0] disabled]
+    set enable [dict create sense [expr {$disabled ? "negative_unate" : "positive_unate"}]]
+    set disable [dict create sense [expr {$disabled ? "positive_unate" : "negative_unate"}]]
+    set energies {}
+    foreach edge {rise fall} value {1 0} {
+        set delays [dict create]
+        set chosen [dict create]
+        foreach entry $runs {
+            if {[dict get $entry value] == $value} {
+                dict set delays [dict get $entry state] [char::column [dict get $entry enable] delay_$edge]
+                dict set chosen [dict get $entry state] $entry
+            }
+        }
+        if {![dict size $delays]} {
+            error "char: no side state enables the output to $value"
+        }
+        set entry [dict get $chosen [screen::slowest $delays]]
+        set enable [dict merge $enable [char::edge_tables [dict get $entry enable] $edge]]
+        dict set enable state_$edge [dict get $entry state]
+
+        # disable tables from the state that is slowest to cut its driver, alike at every load
+        set delays [dict create]
+        set chosen [dict create]
+        foreach entry $runs {
+            if {[dict get $entry value] != $value} {
+                dict set delays [dict get $entry state] [char::column [dict get $entry disable] delay]
+                dict set chosen [dict get $entry state] $entry
+            }
+        }
+        if {![dict size $delays]} {
+            error "char: no side state drives the output to [expr {!$value}] before it is disabled"
+        }
+        set entry [dict get $chosen [screen::slowest $delays]]
+        foreach key {delay slew} {
+            set values {}
+            foreach figures [dict get $entry disable] {
+                lappend values {*}[lrepeat [llength $settings::loads] [dict get $figures $key]]
+            }
+            dict set disable ${key}_$edge $values
+        }
+        dict set disable state_$edge [dict get $entry state]
+    }
+
+    # energy of each disable edge at the lightest load, by side state
+    set columns [llength $settings::loads]
+    foreach entry $runs {
+        set values {}
+        for {set row 0} {$row < [llength $settings::slews]} {incr row} {
+            lappend values [dict get [lindex [dict get $entry enable] [expr {$row * $columns}]] disable_energy]
+        }
+        lappend energies [dict create when [logic::when [dict get $entry state]] energy $values]
+    }
+    return [dict create enable $enable disable $disable disable_energy $energies]
+}
+
+# capacitance of a three-state output while it floats: the largest over the floating states
+proc char::float_capacitance {run cell ports corner netlist output condition inputs half} {
+    set states {}
+    foreach vector [logic::vectors $inputs] {
+        if {[logic::value $condition $vector]} {
+            lappend states $vector
+        }
+    }
+    if {![llength $states]} {
+        error "char: $output of $cell never floats"
+    }
+    lassign [spice::float_deck $cell $ports $corner $netlist $output $inputs $states $half] deck times
+    set folder [file join $run float_$output]
+    puts "  ngspice: $cell $output floating, [llength $states] states"
+    set log [spice::run $folder $deck]
+    set rise {}
+    set fall {}
+    foreach raw [spice::parse $log {c1 c2} [llength $states]] state $states {
+        if {[catch {measure::input_capacitance $raw [dict get $corner vdd]} figures]} {
+            error "$cell $output floating in {$state}: $figures (run in $folder)"
+        }
+        lappend rise [dict get $figures cap_rise]
+        lappend fall [dict get $figures cap_fall]
+    }
+    return [char::pin_capacitance $rise $fall $rise $fall]
 }
 
 # one column of figures over the points, as a list
@@ -261,6 +430,16 @@ proc char::logic_cell {cell description corner netlist run} {
     }
     set half [dict get $description half_ns]
     set vdd [dict get $corner vdd]
+    set three_state [dict create]
+    if {[dict exists $description three_state]} {
+        set three_state [dict get $description three_state]
+    }
+    dict for {output condition} $three_state {
+        if {$output ni $outputs} {
+            error "char: three-state condition of $output, which is not an output of $cell"
+        }
+        logic::check_inputs $condition [lindex [logic::names $condition] 0] $inputs
+    }
 
     # leakage at every input vector
     set vectors [logic::vectors $inputs]
@@ -286,6 +465,15 @@ proc char::logic_cell {cell description corner netlist run} {
             set by_sense [dict create]
             foreach entry [logic::side_states $function $pin $inputs] {
                 lassign $entry state sense
+                if {[dict exists $three_state $output]} {
+                    set condition [dict get $three_state $output]
+                    if {$pin in [logic::names $condition]} {
+                        error "char: $pin of $cell is both data and enable of $output"
+                    }
+                    if {[logic::value $condition [dict replace $state $pin 0]]} {
+                        continue
+                    }
+                }
                 dict lappend by_sense $sense $state
             }
             set arc [dict create cell $cell ports $ports corner $corner netlist $netlist \
@@ -314,6 +502,29 @@ proc char::logic_cell {cell description corner netlist run} {
         }
     }
 
+    # enable and disable arcs of each three-state output, and its capacitance while it floats
+    set tristate [dict create]
+    lassign $settings::capacitance_point row column
+    set index [expr {($row - 1) * [llength $settings::loads] + $column - 1}]
+    dict for {output condition} $three_state {
+        set function [dict get $description outputs $output]
+        foreach pin [logic::names $condition] {
+            set runs [char::run_three_state $run $cell $ports $corner $netlist $pin $output \
+                $function $condition $inputs $half $supply]
+            dict set tristate $output pins $pin [char::three_state_tables $runs]
+            foreach entry $runs {
+                set figures [dict get $entry enable]
+                foreach edge {rise fall} {
+                    dict lappend capacitance ${edge}_$pin {*}[char::column $figures cap_$edge]
+                    dict lappend capacitance stated_${edge}_$pin [dict get [lindex $figures $index] cap_$edge]
+                }
+            }
+        }
+        dict set tristate $output condition $condition
+        dict set tristate $output capacitance \
+            [char::float_capacitance $run $cell $ports $corner $netlist $output $condition $inputs $half]
+    }
+
     # pin capacitance at the stated point, and its range over the table
     set pins {}
     foreach pin $inputs {
@@ -328,9 +539,9 @@ proc char::logic_cell {cell description corner netlist run} {
     # energy of each input toggle that moves no output
     set hidden {}
     foreach pin $inputs {
-        foreach state [logic::hidden_states [dict get $description outputs] $pin $inputs] {
+        foreach state [logic::hidden_states [dict get $description outputs] $pin $inputs $three_state] {
             set figures [char::run_toggle $run $cell $ports $corner $netlist $pin \
-                [dict get $description outputs] $state $half $supply]
+                [dict get $description outputs] $state $half $supply $three_state]
             set entry [dict create pin $pin state $state when [logic::when $state]]
             foreach key {energy_rise energy_fall cap_rise cap_fall} {
                 dict set entry $key [char::column $figures $key]
@@ -340,7 +551,7 @@ proc char::logic_cell {cell description corner netlist run} {
     }
 
     return [dict create inputs $pins outputs [dict get $description outputs] \
-        leakage $leakage arcs $arcs screens $screens hidden $hidden]
+        leakage $leakage arcs $arcs screens $screens hidden $hidden three_state $tristate]
 }
 
 # characterise a cell at a corner and write its figures as a Tcl dict

@@ -215,6 +215,14 @@ proc liberty::logic_cell {out result} {
         }
         puts $out "      max_transition : [liberty::number [lindex $settings::slews end]];"
 
+        # energy of an enable pin's disabling edge, by side state
+        foreach {edge_group entry} [liberty::disable_energies $result $pin] {
+            puts $out "      internal_power () \{"
+            puts $out "        when : \"[dict get $entry when]\";"
+            liberty::row $out 4 $edge_group passive_energy_5 [dict get $entry energy]
+            puts $out "      \}"
+        }
+
         # energy of toggles that move no output
         if {[dict exists $hidden $pin]} {
             foreach entry [dict get $hidden $pin] {
@@ -243,6 +251,18 @@ proc liberty::logic_cell {out result} {
         puts $out "    pin ($output) \{"
         puts $out "      direction : output;"
         puts $out "      function : \"$function\";"
+        set tristate [liberty::three_state $result $output]
+        if {[dict size $tristate]} {
+            set figures [dict get $tristate capacitance]
+            puts $out "      three_state : \"[dict get $tristate condition]\";"
+            set average [expr {([dict get $figures rise] + [dict get $figures fall]) / 2.0}]
+            puts $out "      capacitance : [liberty::number $average];"
+            puts $out "      rise_capacitance : [liberty::number [dict get $figures rise]];"
+            puts $out "      fall_capacitance : [liberty::number [dict get $figures fall]];"
+            foreach edge {rise fall} {
+                puts $out "      ${edge}_capacitance_range ([liberty::numbers [dict get $figures ${edge}_range]]);"
+            }
+        }
         puts $out "      max_capacitance : [liberty::number [lindex $settings::loads end]];"
         set timings [dict create]
         set powers [dict create]
@@ -284,9 +304,91 @@ proc liberty::logic_cell {out result} {
             }
             puts $out "      \}"
         }
+
+        # enable and disable arcs, with the energy of each enabling edge
+        if {[dict size $tristate]} {
+            dict for {pin tables} [dict get $tristate pins] {
+                foreach {kind type} {enable three_state_enable disable three_state_disable} {
+                    set arc [dict get $tables $kind]
+                    puts $out "      timing () \{"
+                    puts $out "        related_pin : \"$pin\";"
+                    puts $out "        timing_sense : [dict get $arc sense];"
+                    puts $out "        timing_type : $type;"
+                    foreach {group key} {cell_rise delay_rise rise_transition slew_rise cell_fall delay_fall fall_transition slew_fall} {
+                        liberty::table $out 4 $group delay_5x5 [dict get $arc $key]
+                    }
+                    puts $out "      \}"
+                }
+                puts $out "      internal_power () \{"
+                puts $out "        related_pin : \"$pin\";"
+                foreach {group key} {rise_power energy_rise fall_power energy_fall} {
+                    liberty::table $out 4 $group energy_5x5 [dict get $tables enable $key]
+                }
+                puts $out "      \}"
+            }
+        }
         puts $out "    \}"
     }
     puts $out "  \}"
+}
+
+# three-state figures of an output, checked, or an empty dict for an output that always drives
+proc liberty::three_state {result output} {
+    if {![dict exists $result three_state] || ![dict exists $result three_state $output]} {
+        return [dict create]
+    }
+    set tristate [dict get $result three_state $output]
+    foreach key {condition capacitance pins} {
+        if {![dict exists $tristate $key]} {
+            error "liberty: three-state output $output of [dict get $result cell] has no $key"
+        }
+    }
+    if {![dict size [dict get $tristate pins]]} {
+        error "liberty: three-state output $output of [dict get $result cell] has no enable pin"
+    }
+    dict for {pin tables} [dict get $tristate pins] {
+        foreach kind {enable disable} {
+            foreach key {sense delay_rise slew_rise delay_fall slew_fall} {
+                if {![dict exists $tables $kind $key]} {
+                    error "liberty: $kind arc of $pin to $output has no $key"
+                }
+            }
+            if {[dict get $tables $kind sense] ni {positive_unate negative_unate}} {
+                error "liberty: $kind arc of $pin to $output has sense '[dict get $tables $kind sense]'"
+            }
+        }
+        foreach key {energy_rise energy_fall} {
+            if {![dict exists $tables enable $key]} {
+                error "liberty: enable arc of $pin to $output has no $key"
+            }
+        }
+        if {![dict exists $tables disable_energy]} {
+            error "liberty: $pin to $output has no disable energy"
+        }
+        if {[dict get $tables enable sense] eq [dict get $tables disable sense]} {
+            error "liberty: $pin enables and disables $output on the same edge"
+        }
+    }
+    return $tristate
+}
+
+# pin-level energy groups of the disabling edge of an enable pin: a list of group name and entry
+proc liberty::disable_energies {result pin} {
+    set groups {}
+    if {![dict exists $result three_state]} {
+        return $groups
+    }
+    dict for {output tristate} [dict get $result three_state] {
+        if {![dict exists $tristate pins $pin]} {
+            continue
+        }
+        set tables [dict get $tristate pins $pin]
+        set group [expr {[dict get $tables disable sense] eq "positive_unate" ? "rise_power" : "fall_power"}]
+        foreach entry [dict get $tables disable_energy] {
+            lappend groups $group $entry
+        }
+    }
+    return $groups
 }
 
 # read the figures of each cell and write one library

@@ -117,20 +117,40 @@ proc logic::side_states {function pin inputs} {
 }
 
 # states of the other inputs in which a toggle of pin moves no output
-# outputs is a dict of output to function
-proc logic::hidden_states {outputs pin inputs} {
+# outputs is a dict of output to function, three_state one of output to the condition under
+# which it floats; an output that floats at both levels of the pin does not move, and one
+# that the pin turns on or off always does
+proc logic::hidden_states {outputs pin inputs {three_state {}}} {
     if {![dict size $outputs]} {
         error "logic: no output to hold"
     }
     dict for {output function} $outputs {
         logic::check_inputs $function $pin $inputs
     }
+    dict for {output condition} $three_state {
+        if {![dict exists $outputs $output]} {
+            error "logic: three-state condition of $output, which is not an output"
+        }
+        logic::check_inputs $condition $pin $inputs
+    }
     set result {}
     foreach state [logic::vectors [lsearch -all -inline -not -exact $inputs $pin]] {
         set hidden 1
         dict for {output function} $outputs {
-            if {[logic::value $function [dict replace $state $pin 0]]
-                    != [logic::value $function [dict replace $state $pin 1]]} {
+            set low [dict replace $state $pin 0]
+            set high [dict replace $state $pin 1]
+            if {[dict exists $three_state $output]} {
+                set condition [dict get $three_state $output]
+                set float_low [logic::value $condition $low]
+                if {$float_low != [logic::value $condition $high]} {
+                    set hidden 0
+                    continue
+                }
+                if {$float_low} {
+                    continue
+                }
+            }
+            if {[logic::value $function $low] != [logic::value $function $high]} {
                 set hidden 0
             }
         }

@@ -51,7 +51,7 @@ proc measure::arc_point {raw vdd sense load times leaks} {
 
 # energy and input charge of one toggle in a state where no output moves, in pJ and pF
 # raw holds q and c of windows 1 (input rising) and 2 (input falling), and b and e of each
-# output in each window; levels holds the logic level that every output must keep
+# output in each window; levels holds the logic level that every output must keep, or float
 proc measure::toggle_point {raw vdd times leaks levels} {
     lassign $times t1 t2 t3
     if {![dict size $levels]} {
@@ -86,6 +86,9 @@ proc measure::toggle_point {raw vdd times leaks levels} {
     set result [dict create]
     foreach window {1 2} edge {rise fall} span [list [expr {$t2 - $t1}] [expr {$t3 - $t2}]] leak $leaks {
         dict for {output level} $levels {
+            if {$level eq "float"} {
+                continue
+            }
             set rail [expr {$level ? $vdd : 0.0}]
             measure::at_rail [dict get $raw b${window}_$output] $rail $vdd "$output before the input $edge"
             measure::at_rail [dict get $raw e${window}_$output] $rail $vdd "$output after the input $edge"
@@ -97,6 +100,86 @@ proc measure::toggle_point {raw vdd times leaks levels} {
     }
 
     return [dict merge $result [measure::input_capacitance $raw $vdd]]
+}
+
+# figures of one table point of an enable pin, in ns, pF and pJ
+# Window 1 enables the output to value from the other rail and window 2 disables it again.
+# The output floats after the second edge, so only its level before that edge is checked.
+proc measure::enable_point {raw vdd value disabled load times leaks} {
+    lassign $times t1 t2 t3
+    set edge [expr {$value ? "rise" : "fall"}]
+    set rail [expr {$value ? $vdd : 0.0}]
+    set other [expr {$value ? 0.0 : $vdd}]
+    foreach key {d1 s1 q1 q2 c1 c2 b1 e1 b2} {
+        if {![dict exists $raw $key]} {
+            error "measure: no value for $key"
+        }
+        set value_of_key [dict get $raw $key]
+        if {![string is double -strict $value_of_key] || [regexp -nocase {inf|nan} $value_of_key]} {
+            error "measure: $key is '$value_of_key', not a number"
+        }
+    }
+    if {[llength $leaks] != 2} {
+        error "measure: [llength $leaks] static currents, not one after each edge"
+    }
+    foreach leak $leaks {
+        if {![string is double -strict $leak] || [regexp -nocase {inf|nan} $leak]} {
+            error "measure: static current '$leak' is not a number"
+        }
+    }
+    measure::at_rail [dict get $raw b1] $other $vdd "output before it is enabled"
+    measure::at_rail [dict get $raw e1] $rail $vdd "output after it is enabled"
+    measure::at_rail [dict get $raw b2] $rail $vdd "output before it is disabled"
+
+    set slew [dict get $raw s1]
+    if {$slew <= 0} {
+        error "measure: $edge transition $slew is not positive"
+    }
+    set result [dict create delay_$edge [expr {[dict get $raw d1] * 1e9}] slew_$edge [expr {$slew * 1e9}]]
+
+    # supply energy less leakage, and less the load's CV2 when the supply charges it
+    foreach window {1 2} span [list [expr {$t2 - $t1}] [expr {$t3 - $t2}]] leak $leaks key [list energy_$edge disable_energy] {
+        set energy [expr {-$vdd * ([dict get $raw q$window] - $leak * $span * 1e-9)}]
+        if {$window == 1 && $value} {
+            set energy [expr {$energy - $load * 1e-12 * $vdd * $vdd}]
+        }
+        dict set result $key [expr {$energy * 1e12}]
+    }
+
+    # the enable pin falls first where it disables the output high
+    if {$disabled} {
+        set charges [dict create c1 [dict get $raw c2] c2 [dict get $raw c1]]
+    } else {
+        set charges $raw
+    }
+    return [dict merge $result [measure::input_capacitance $charges $vdd]]
+}
+
+# disable delay and current fall time of one input transition, in ns
+# on and off are the driver's current into the held output before the edge and at the end
+proc measure::disable_point {raw} {
+    foreach key {on off d1 s1} {
+        if {![dict exists $raw $key]} {
+            error "measure: no value for $key"
+        }
+        set value [dict get $raw $key]
+        if {![string is double -strict $value] || [regexp -nocase {inf|nan} $value]} {
+            error "measure: $key is '$value', not a number"
+        }
+    }
+    set on [dict get $raw on]
+    set off [dict get $raw off]
+    if {abs($on) < 1e-9} {
+        error [format "measure: the driver carries %.3g A before it is disabled, no current to cut" $on]
+    }
+    if {abs($off) > 0.1 * abs($on)} {
+        error [format "measure: the driver still carries %.3g A of %.3g A after it is disabled" $off $on]
+    }
+    set slew [dict get $raw s1]
+    if {$slew <= 0} {
+        error "measure: the current falls in $slew s, not a positive time"
+    }
+    return [dict create delay [expr {[dict get $raw d1] * 1e9}] slew [expr {$slew * 1e9}]]
 }
 
 # input charge over swing, rising in window 1 and falling in window 2, in pF

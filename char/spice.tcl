@@ -161,6 +161,147 @@ proc spice::toggle_deck {cell ports corner netlist pin outputs state slews load 
     return [list [join $lines \n] [list $t1 $t2 $t3]]
 }
 
+# deck of the enable pin of a three-state output: the pin enables the output at the first
+# edge and disables it at the second, in one side state, at every table point. The output
+# starts at the other rail from the level that it is enabled to.
+# returns the deck text and the window times
+proc spice::enable_deck {cell ports corner netlist pin output state points half disabled value} {
+    set vdd [dict get $corner vdd]
+    set lead $settings::lead_ns
+    set t1 $lead
+    set t2 [expr {$lead + $half}]
+    set t3 [expr {$lead + 2 * $half}]
+    set run_end [expr {$t3 + $settings::step_ns}]
+    set mid [expr {$vdd * $settings::input_threshold / 100.0}]
+    set out_mid [expr {$vdd * $settings::output_threshold / 100.0}]
+    set lower [expr {$vdd * $settings::slew_lower / 100.0}]
+    set upper [expr {$vdd * $settings::slew_upper / 100.0}]
+
+    set lines [spice::header "$cell $pin enabling $output, [dict get $corner name]" $corner $netlist]
+    lappend lines ".param ramp=0.1n cload=1f"
+    lappend lines [spice::instance $cell $ports]
+    lappend lines "cload $output 0 {cload}"
+    lappend lines ".ic v($output)=[expr {$value ? 0 : $vdd}]"
+
+    # enable pin from its disabled level and back, side inputs held
+    set off [expr {$disabled ? "{vdd}" : 0}]
+    set on  [expr {$disabled ? 0 : "{vdd}"}]
+    lappend lines "vin_$pin $pin 0 pwl(0 $off ${t1}n $off '${t1}n+ramp' $on ${t2}n $on '${t2}n+ramp' $off)"
+    dict for {name level} $state {
+        lappend lines "vside_$name $name 0 [expr {$level ? "{vdd}" : 0}]"
+    }
+    set input_edge  [expr {$disabled ? "fall" : "rise"}]
+    set output_edge [expr {$value ? "rise" : "fall"}]
+
+    lappend lines ".control" "set noaskquit"
+    set index 0
+    foreach point $points {
+        lassign $point slew load
+        incr index
+        lappend lines "alterparam ramp=[settings::ramp $slew]n" "alterparam cload=${load}p" "reset"
+        lappend lines "tran ${settings::step_ns}n ${run_end}n"
+        lappend lines "meas tran d1 trig v($pin) val=$mid td=${t1}n $input_edge=1 targ v($output) val=$out_mid td=${t1}n $output_edge=1"
+        if {$value} {
+            lappend lines "meas tran s1 trig v($output) val=$lower td=${t1}n rise=1 targ v($output) val=$upper td=${t1}n rise=1"
+        } else {
+            lappend lines "meas tran s1 trig v($output) val=$upper td=${t1}n fall=1 targ v($output) val=$lower td=${t1}n fall=1"
+        }
+        set echo "echo evtchar $index d1=\$&d1 s1=\$&s1"
+        foreach window {1 2} start [list $t1 $t2] stop [list $t2 $t3] {
+            lappend lines "meas tran q$window integ i(vvdd) from=${start}n to=${stop}n"
+            lappend lines "meas tran c$window integ i(vin_$pin) from=${start}n to=${stop}n"
+            lappend lines "meas tran b$window find v($output) at=${start}n"
+            lappend lines "meas tran e$window find v($output) at=${stop}n"
+            foreach key {q c b e} {
+                append echo " $key$window=\$&$key$window"
+            }
+        }
+        lappend lines $echo
+    }
+    lappend lines "quit" ".endc" ".end"
+    return [list [join $lines \n] [list $t1 $t2 $t3]]
+}
+
+# deck of the disable edge of a three-state output, one point per input transition.
+# The output is held at VDD/2 by a source, so the driver that the pin turns off carries
+# a steady current before the edge; the load takes no part.
+proc spice::disable_deck {cell ports corner netlist pin output state slews half disabled} {
+    set vdd [dict get $corner vdd]
+    set lead $settings::lead_ns
+    set t1 $lead
+    set t2 [expr {$lead + $half}]
+    set run_end [expr {$t2 + $settings::step_ns}]
+    set mid [expr {$vdd * $settings::input_threshold / 100.0}]
+
+    set lines [spice::header "$cell $pin disabling $output, [dict get $corner name]" $corner $netlist]
+    lappend lines ".param ramp=0.1n"
+    lappend lines [spice::instance $cell $ports]
+    lappend lines "vhold $output 0 {vdd/2}"
+    set off [expr {$disabled ? "{vdd}" : 0}]
+    set on  [expr {$disabled ? 0 : "{vdd}"}]
+    lappend lines "vin_$pin $pin 0 pwl(0 $on ${t1}n $on '${t1}n+ramp' $off)"
+    dict for {name level} $state {
+        lappend lines "vside_$name $name 0 [expr {$level ? "{vdd}" : 0}]"
+    }
+    set input_edge [expr {$disabled ? "rise" : "fall"}]
+
+    lappend lines ".control" "set noaskquit"
+    set index 0
+    foreach slew $slews {
+        incr index
+        lappend lines "alterparam ramp=[settings::ramp $slew]n" "reset"
+        lappend lines "tran ${settings::step_ns}n ${run_end}n"
+        lappend lines "meas tran on find i(vhold) at=${t1}n"
+        lappend lines "meas tran off find i(vhold) at=${t2}n"
+        foreach {key share} [list cut 0.1 upper [expr {$settings::slew_upper / 100.0}] lower [expr {$settings::slew_lower / 100.0}]] {
+            lappend lines "let level_$key = on * $share"
+        }
+        lappend lines "meas tran d1 trig v($pin) val=$mid td=${t1}n $input_edge=1 targ i(vhold) val=\$&level_cut td=${t1}n cross=1"
+        lappend lines "meas tran t_upper when i(vhold)=\$&level_upper td=${t1}n cross=1"
+        lappend lines "meas tran t_lower when i(vhold)=\$&level_lower td=${t1}n cross=1"
+        lappend lines "let s1 = t_lower - t_upper"
+        lappend lines "echo evtchar $index on=\$&on off=\$&off d1=\$&d1 s1=\$&s1"
+    }
+    lappend lines "quit" ".endc" ".end"
+    return [join $lines \n]
+}
+
+# deck of the charge that a three-state output takes while it floats, one run per side state,
+# swung by a source from 0 to VDD and back
+proc spice::float_deck {cell ports corner netlist output inputs states half} {
+    set lead $settings::lead_ns
+    set t1 $lead
+    set t2 [expr {$lead + $half}]
+    set t3 [expr {$lead + 2 * $half}]
+    set ramp [settings::ramp [lindex $settings::slews 1]]
+
+    # charge only over each ramp and a short settling time, so leakage adds little
+    set end1 [expr {$t1 + $ramp + 0.1}]
+    set end2 [expr {$t2 + $ramp + 0.1}]
+
+    set lines [spice::header "$cell $output floating, [dict get $corner name]" $corner $netlist]
+    lappend lines [spice::instance $cell $ports]
+    lappend lines "vswing $output 0 pwl(0 0 ${t1}n 0 '${t1}n+${ramp}n' {vdd} ${t2}n {vdd} '${t2}n+${ramp}n' 0)"
+    foreach name $inputs {
+        lappend lines "vin_$name $name 0 0"
+    }
+    lappend lines ".control" "set noaskquit"
+    set vdd [dict get $corner vdd]
+    set index 0
+    foreach state $states {
+        incr index
+        dict for {name level} $state {
+            lappend lines "alter vin_$name dc=[expr {$level ? $vdd : 0}]"
+        }
+        lappend lines "tran ${settings::step_ns}n [expr {$t3 + $settings::step_ns}]n"
+        lappend lines "meas tran c1 integ i(vswing) from=${t1}n to=${end1}n"
+        lappend lines "meas tran c2 integ i(vswing) from=${t2}n to=${end2}n"
+        lappend lines "echo evtchar $index c1=\$&c1 c2=\$&c2"
+    }
+    lappend lines "quit" ".endc" ".end"
+    return [list [join $lines \n] [list $t1 $t2 $t3]]
+}
+
 # deck of the static supply current at every input vector
 proc spice::leakage_deck {cell ports corner netlist inputs vectors} {
     set lines [spice::header "$cell leakage, [dict get $corner name]" $corner $netlist]

@@ -41,7 +41,12 @@ proc verilog::cell_model {cell source} {
             output {
                 lappend outputs $pin_name
                 set function [libread::attribute $pin function]
-                lappend lines "    assign $pin_name = [verilog::expression $function];"
+                set condition [libread::attribute $pin three_state ""]
+                if {$condition eq ""} {
+                    lappend lines "    assign $pin_name = [verilog::expression $function];"
+                } else {
+                    lappend lines "    assign $pin_name = ([verilog::expression $condition]) ? 1'bz : [verilog::expression $function];"
+                }
 
                 # slowest delay of each output edge over the arcs of a related pin
                 # Tables with a when hold a faster side state, so only those without one count.

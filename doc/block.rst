@@ -10,7 +10,10 @@ always uses every row cell of ``signoff/evtrak.toml``, which signoff's
 stage of that multiplexer in both styles: every bit of two data words passes
 an ``evt_inv_1``, because a pass cell's data input must be driven, and one
 ``evt_tgsel_1`` and one ``evt_nsel_1`` per bit select between them, each with
-its own select input and output word. Taps and fillers complete the rows.
+its own select input and output word. Two ``evt_ebufn_1`` drive bit 0 of the
+inverted words onto one shared output, ``bus``, with opposite enables made by
+one more ``evt_inv_1``, so exactly one of them drives at a time. Taps and
+fillers complete the rows.
 
 .. list-table::
    :header-rows: 1
@@ -34,6 +37,13 @@ its own select input and output word. Taps and fillers complete the rows.
    * - ``z[7:0]``
      - output
      - ``t ? b : a``, from the restored nMOS selectors
+   * - ``e``
+     - input
+     - bus select, to TE_B of the driver of ``a[0]`` and, inverted, of the
+       driver of ``b[0]``
+   * - ``bus``
+     - output
+     - ``e ? !b[0] : !a[0]``, from two ``evt_ebufn_1`` on one net
    * - ``VDD``, ``VSS``
      - supply
      - vertical Metal4 straps, joined to the Metal1 rails of every row

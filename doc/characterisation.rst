@@ -242,13 +242,73 @@ for each input. A data input in a hidden state reaches VDD only through
 coupling capacitance. It returns and draws about 0.4 fJ (A0) or 0.7 fJ to
 0.8 fJ (A1) per edge, which cancels over a cycle.
 
+Three-state outputs
+-------------------
+
+A cell description in ``char/cells.tcl`` can give an output the condition under
+which it floats, as ``evt_ebufn_1`` does with ``three_state {Z "TE_B"}``. The
+data arcs of such an output are run only in side states where it drives, so A
+of ``evt_ebufn_1`` has one arc, with TE_B low. A data input toggling while the
+output floats is a hidden state (A with TE_B high), and the output is then not
+held to a rail. The enable pin never has a hidden state, because each of its
+edges turns the driver on or off.
+
+Each state of the other inputs gets two runs for the enable pin, in the folders
+``enable_PIN_OUTPUT_STATE`` and ``disable_PIN_OUTPUT_STATE``, and one more run
+measures the output while it floats.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Circuit
+     - Figures
+   * - Enable
+     - The output starts at the other rail from the level that it is enabled
+       to (an initial condition on the load) and the pin enables it at the
+       first edge and disables it at the second, at all 25 points.
+     - delay and transition as for an arc, the energy of the enabling edge
+       less C V\ :sup:`2` where VDD charges the load, the energy of the
+       disabling edge, and the pin capacitance
+   * - Disable
+     - The output is held at VDD/2 by a source, so the driver that the pin
+       turns off carries a steady current, and the pin disables it once per
+       input transition.
+     - delay from the pin at 50% to that current at 10% of its value before
+       the edge, and its fall time from 80% to 20%
+   * - Floating
+     - The output is swung from 0 to VDD and back by a source at 40 ps, in
+       every state where it floats.
+     - capacitance, the charge over each ramp and 0.1 ns after it divided by
+       VDD, the largest over the states
+
+For each output edge, the slowest state gives the enable tables. A disable
+that cuts the pull-down is written as ``cell_rise`` (0 to Z) and one that cuts
+the pull-up as ``cell_fall`` (1 to Z), as Liberty and OpenSTA read them. The
+disable tables repeat each input transition's value at every load, because the
+held output takes no charge from the load. The current fall time stands in the
+transition tables of the disable arc. Signoff's ``arcs`` check simulates the
+enable arcs, starting the output at the other rail, but neither the disable
+arcs nor the energy of the enable pin. The project's own tests
+(``tests/tristate.test``) compare both at one point with a second simulation,
+and Z's capacitance with a hand estimate.
+
+The Liberty file gives the output ``three_state``, its floating capacitance,
+a ``three_state_enable`` and a ``three_state_disable`` group per enable pin and
+an ``internal_power`` group related to the pin with the energy of the enabling
+edges. The energy of a disabling edge has no output edge to index it, so it
+goes into the enable pin's own ``internal_power`` groups, one per side state
+with its ``when``.
+
 Verilog models
 --------------
 
 ``char/verilog.tcl`` reads the typical Liberty file and writes each cell's
 function as a continuous assignment, with a ``specify`` path per related pin.
-The path delay of each output edge is the table value at point (2, 2), and
-where a pin has more than one arc to an output the larger value is taken.
+A three-state output is assigned ``1'bz`` while its condition holds, for
+example ``assign Z = (TE_B) ? 1'bz : A;``. The path delay of each output edge
+is the table value at point (2, 2), and where a pin has more than one arc to
+an output the larger value is taken.
 
 Running one cell
 ----------------

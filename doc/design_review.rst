@@ -118,10 +118,14 @@ First review of the plan
        has a device wider than a band yet (``evt_nsel_1`` has none, and
        ``evt_tgsel_1`` keeps its output pMOS at one finger of 0.95 um,
        because two fingers of 0.56 um shortened its slowest data arc by 5%
-       for one more site), so the two-finger rule is first
-       exercised by a later cell (``release1:cell:evt_buf_1``,
-       ``release1:cell:evt_ebufn_1``) and the kit comparison
-       (``release1:compare:kit_cells``).
+       for one more site). ``evt_ebufn_1`` does not use two fingers either.
+       Its output pMOS devices are one finger of 0.95 um, not the 1.12 um
+       of half the kit's ``sg13g2_ebufn_2``, because two fingers of 0.56 um
+       leaked 16.5 nA into Z against 14.4 nA on the schematic at
+       fast_1p32V_125C, under the 20 nA bar of row 13, and needed two more
+       poly columns (``doc/ebufn.rst``). The two-finger rule is therefore
+       first exercised by a later cell (``release1:cell:evt_buf_1``) and the
+       kit comparison (``release1:compare:kit_cells``).
    * - 12
      - The kit's abutment array of 84 cells is 28,224 pairs, about an hour on
        two cores.
@@ -323,8 +327,10 @@ schematic decks at the five stress corners.
      - high
      - The every-corner bound on Z is 20 nA, and the 0.1 nA bound at the
        typical corner stays.
-     - pending (``release1:cell:evt_ebufn_1``, ``release1:bench:ebufn_off``,
-       ``stress:spec:z_leak``, ``stress:spec:z_leak_typ``)
+     - stress bench ``ebufn_off`` and rows ``z_leak`` and ``z_leak_typ`` on
+       the extracted ``evt_ebufn_1`` (``signoff run signoff/stress.toml``,
+       14.44 nA at fast_1p32V_125C and 0.040 nA at typ_1p20V_25C); tests
+       ``ebufn_off-*``. Its enable devices are 0.13 um long.
    * - 14
      - Two nMOS devices in series (the mux4 structure) with 0.5 um pass
        devices settle in 8.9 to 10.6 ns at ss, 1.08 V, -40 C against the

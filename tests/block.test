@@ -47,14 +47,14 @@ proc netlist_without {pattern} {
 test block-1.0 {the library's configuration gives every row cell a role in muxrow} -body {
     set roles [muxrow::roles [file join $root signoff evtrak.toml] $lef_dir]
     list [dict get $roles logic] [dict get $roles tap] [dict get $roles fills]
-} -result {{evt_inv_1 evt_tgsel_1 evt_nsel_1} evt_tap {evt_fill_1 evt_fill_2 evt_fill_4}}
+} -result {{evt_inv_1 evt_tgsel_1 evt_nsel_1 evt_ebufn_1} evt_tap {evt_fill_1 evt_fill_2 evt_fill_4}}
 
 test block-1.1 {the generated netlist instantiates every logic cell of the library} -body {
     set roles [muxrow::roles [file join $root signoff evtrak.toml] $lef_dir]
     set path [file join $block_work muxrow.v]
     muxrow::write $path [muxrow::verilog $roles]
     list [muxrow::check_netlist $path $roles] [muxrow::instantiated $path]
-} -result {3 {evt_inv_1 evt_tgsel_1 evt_nsel_1}}
+} -result {4 {evt_inv_1 evt_tgsel_1 evt_nsel_1 evt_ebufn_1}}
 
 test block-1.2 {a netlist without the inverters fails} -body {
     set roles [muxrow::roles [file join $root signoff evtrak.toml] $lef_dir]
@@ -75,6 +75,18 @@ test block-1.2.3 {each selector stage brings its own select input and output wor
     set header [lindex [split [muxrow::verilog [dict create logic {evt_inv_1 evt_nsel_1}]] \n] 1]
     list $header [lindex [split [muxrow::verilog [dict create logic {evt_inv_1 evt_tgsel_1 evt_nsel_1}]] \n] 1]
 } -result {{module muxrow (a, b, t, z);} {module muxrow (a, b, s, y, t, z);}}
+
+test block-1.2.4 {a netlist without the tri-state drivers fails} -body {
+    set roles [muxrow::roles [file join $root signoff evtrak.toml] $lef_dir]
+    muxrow::check_netlist [netlist_without {evt_ebufn_1}] $roles
+} -returnCodes error -match glob -result {*does not instantiate evt_ebufn_1}
+
+test block-1.2.5 {the bus has two tri-state drivers with opposite enables and a one-bit output} -body {
+    set text [muxrow::verilog [dict create logic {evt_inv_1 evt_ebufn_1}]]
+    set drivers [regexp -all -inline -line {^\s*evt_ebufn_1 \S+ \(.*\.TE_B\((\S+)\), \.Z\((\S+)\)\);} $text]
+    list [regexp -line {^  output bus;$} $text] [regexp -line {^  evt_inv_1 \S+ \(\.A\(e\), \.Y\(e_b\)\);$} $text] \
+        [lmap {- enable bus} $drivers {list $enable $bus}]
+} -result {1 1 {{e bus} {e_b bus}}}
 
 test block-1.3 {a netlist with a cell that the library lacks fails} -body {
     set roles [muxrow::roles [file join $root signoff evtrak.toml] $lef_dir]

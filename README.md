@@ -13,7 +13,7 @@ bash .ci/setup
 make check
 ```
 
-`.ci/setup` installs the Debian packages that the build uses (Tcl, tcllib, make) and checks that the machine image provides Magic, KLayout, ngspice, Netgen, OpenROAD, `signoff`, the IHP SG13G2 PDK under `$PDK_ROOT`, the layer map of the ORFS ihp-sg13g2 platform under `$FLOW_HOME` and the klayout Python module in `$PYTHON_EXE`. `make check` builds and characterises every cell, places and routes the `muxrow` block, runs the own tests (printing `N passed, N failed` and then the listed misses), runs `signoff run signoff/evtrak.toml` and `signoff run signoff/stress.toml`, each whole, and prints the pending list. CI runs both through `.ci/run`.
+`.ci/setup` installs the Debian packages that the build uses (Tcl, tcllib, make) and checks that the machine image provides Magic, KLayout, ngspice, Netgen, OpenROAD with OpenSTA, Icarus Verilog, `signoff`, the IHP SG13G2 PDK under `$PDK_ROOT`, the layer map of the ORFS ihp-sg13g2 platform under `$FLOW_HOME` and the klayout Python module in `$PYTHON_EXE`. `make check` builds and characterises every cell, places and routes the `muxrow` block, runs the own tests (printing `N passed, N failed` and then the listed misses), runs `signoff run signoff/evtrak.toml` and `signoff run signoff/stress.toml`, each whole, and prints the pending list. CI runs both through `.ci/run`.
 
 ## Tools
 
@@ -33,7 +33,7 @@ make check
 |---|---|
 | `template/` | `template.tcl` (every template number), `check.tcl` (the numbers against the kit's rule values), `site_lef.tcl` and the generated `evt_site.lef` |
 | `cells/` | one Magic Tcl generator and one hand-written SPICE schematic for each cell, and the shared drawing procedures in `common.tcl` |
-| `benches/` | the stated benches of `signoff/stress.toml` (ngspice decks and the Tcl scripts that measure their output), described in `doc/selectors.rst` |
+| `benches/` | the stated benches of `signoff/stress.toml` (ngspice decks and the Tcl scripts that measure their output), described in `doc/selectors.rst` and `doc/ebufn.rst`, and `ebufn_kit.tcl`, which runs the `ebufn_off` deck on the kit's `sg13g2_ebufn_2` |
 | `char/` | the characteriser, the Liberty writer, the Verilog generator, the comparison with kit cells and the driven select bench |
 | `sizing/` | the schematic-level sizing sweeps of `evt_tgsel_1` and `evt_nsel_1`, described in `doc/selectors.rst` |
 | `block/` | the `muxrow` netlist generator, the OpenROAD flow, the row check and the GDS merge |
@@ -42,7 +42,7 @@ make check
 | `verilog/` | committed Verilog models, written by `char/verilog.tcl` from the typical Liberty file |
 | `signoff/` | the two sign-off configurations, their locked limits files and the pending list |
 | `tests/` | tcltest files, the project's own test inputs in `tests/cases/`, deliberate test bugs in `tests/faults/`, and listed misses in `tests/misses/` (known failing cases, run and reported after the other tests without failing the run) |
-| `doc/` | the row template guide, the selector guide, the characterisation and block guides, and the design review table |
+| `doc/` | the row template guide, the selector and tri-state buffer guides, the characterisation and block guides, and the design review table |
 
 ## Make targets
 
@@ -55,6 +55,6 @@ make check
 | `make signoff` | runs `signoff run signoff/evtrak.toml` and `signoff run signoff/stress.toml` |
 | `make check` | own tests, then sign-off, then the pending list |
 | `make views` | copies the rebuilt LEF, Liberty and Verilog files over the committed ones |
-| `make compare` | characterises the kit's `sg13g2_mux2_1` at typ_1p20V_25C and slow_1p08V_m40C and compares `evt_tgsel_1` and `evt_nsel_1` with it and with each other (not part of `make check`) |
+| `make compare` | characterises the kit's `sg13g2_mux2_1` and `sg13g2_ebufn_2` at typ_1p20V_25C and slow_1p08V_m40C, and compares `evt_tgsel_1` and `evt_nsel_1` with the first and with each other and `evt_ebufn_1` with the second (not part of `make check`) |
 
 After a change to a generator, the template, a schematic or the characteriser, run `make views` and commit the LEF, Liberty and Verilog files, because sign-off fails when a committed view differs from the rebuilt one.
