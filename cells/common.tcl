@@ -50,6 +50,34 @@ proc cell::gate_contact {x y} {
     rect pc $x $y [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
+# set the drawing values of a generator body in its scope: contact, gate length and contact
+# to gate space, the rail edges, and the top of each named nMOS and the bottom of each named
+# pMOS in its gate band from the global width_NAME variables
+proc cell::drawing_values {n_names p_names} {
+    upvar 1 cont cont gate gate to_gate to_gate half half vdd_rail vdd_rail pin_half pin_half
+    upvar 1 n_bottom n_bottom p_top p_top top top bottom bottom
+    set cont    0.16
+    set gate    0.13
+    set to_gate 0.11
+    set half [expr {$template::rail_width / 2.0}]
+    set vdd_rail [expr {$template::height - $half}]
+    set pin_half [expr {$template::pin_width / 2.0}]
+    set n_bottom $template::nfet_bottom
+    set p_top    $template::pfet_top
+    foreach name $n_names {
+        set top($name) [expr {$n_bottom + [set ::width_$name]}]
+    }
+    foreach name $p_names {
+        set bottom($name) [expr {$p_top - [set ::width_$name]}]
+    }
+}
+
+# nMOS and pMOS diffusion of one column group, from the band edges to the given top and bottom
+proc cell::diffusion {left right n_top p_bottom} {
+    rect ndiff $left $template::nfet_bottom $right $n_top
+    rect pdiff $left $p_bottom $right $template::pfet_top
+}
+
 # Metal1 track y, in cell coordinates
 proc cell::m1y {index} {
     return [expr {$index * $template::track}]

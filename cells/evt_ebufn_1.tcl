@@ -10,22 +10,8 @@ set width_out_n 0.74
 set width_out_p 0.95
 
 cell::generate evt_ebufn_1 8 {
-    set cont    0.16
-    set gate    0.13
-    set to_gate 0.11
-    set half [expr {$template::rail_width / 2.0}]
-    set vdd_rail [expr {$template::height - $half}]
-    set pin_half [expr {$template::pin_width / 2.0}]
-
-    # gate bands: nMOS from the bottom of the band, pMOS from the top
-    set n_bottom $template::nfet_bottom
-    set p_top    $template::pfet_top
-    foreach name {inv_n out_n} {
-        set top($name) [expr {$n_bottom + [set width_$name]}]
-    }
-    foreach name {inv_p out_p} {
-        set bottom($name) [expr {$p_top - [set width_$name]}]
-    }
+    # drawing values, nMOS from the bottom of its band and pMOS from the top
+    cell::drawing_values {inv_n out_n} {inv_p out_p}
 
     # pin spans, one pair of Metal2 tracks each, all on track 4
     set span_a  [cell::pin_span 1 2]
@@ -67,12 +53,9 @@ cell::generate evt_ebufn_1 8 {
     if {$te_left < $stack_right + 0.21} {
         error "the enable inverter is too close to the output stack"
     }
-    rect ndiff $inv_left $n_bottom $inv_right $top(inv_n)
-    rect pdiff $inv_left $bottom(inv_p) $inv_right $p_top
-    rect ndiff $stack_left $n_bottom $stack_right $top(out_n)
-    rect pdiff $stack_left $bottom(out_p) $stack_right $p_top
-    rect ndiff $te_left $n_bottom $te_right $top(inv_n)
-    rect pdiff $te_left $bottom(inv_p) $te_right $p_top
+    cell::diffusion $inv_left $inv_right $top(inv_n) $bottom(inv_p)
+    cell::diffusion $stack_left $stack_right $top(out_n) $bottom(out_p)
+    cell::diffusion $te_left $te_right $top(inv_n) $bottom(inv_p)
 
     # full gates: A, a_b on the data devices, TE_B on the enable inverter
     set gate_bottom [expr {$n_bottom - 0.18}]

@@ -13,22 +13,8 @@ set width_out_n    1.04
 set width_out_p    0.55
 
 cell::generate evt_nsel_1 8 {
-    set cont    0.16
-    set gate    0.13
-    set to_gate 0.11
-    set half [expr {$template::rail_width / 2.0}]
-    set vdd_rail [expr {$template::height - $half}]
-    set pin_half [expr {$template::pin_width / 2.0}]
-
-    # gate bands: nMOS from the bottom of the band, pMOS from the top
-    set n_bottom $template::nfet_bottom
-    set p_top    $template::pfet_top
-    foreach name {select_n pass_n out_n} {
-        set top($name) [expr {$n_bottom + [set width_$name]}]
-    }
-    foreach name {select_p pullup_p out_p} {
-        set bottom($name) [expr {$p_top - [set width_$name]}]
-    }
+    # drawing values, nMOS from the bottom of its band and pMOS from the top
+    cell::drawing_values {select_n pass_n out_n} {select_p pullup_p out_p}
 
     # contact ends of the pull-up, wider than its channel
     set bottom(pullup_end) [expr {min($bottom(pullup_p), $p_top - $cont - 0.14)}]

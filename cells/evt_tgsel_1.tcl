@@ -12,21 +12,8 @@ set width_out_n    0.74
 set width_out_p    0.95
 
 cell::generate evt_tgsel_1 10 {
-    set cont    0.16
-    set gate    0.13
-    set to_gate 0.11
-    set half [expr {$template::rail_width / 2.0}]
-    set vdd_rail [expr {$template::height - $half}]
-
-    # gate bands: nMOS from the bottom of the band, pMOS from the top
-    set n_bottom $template::nfet_bottom
-    set p_top    $template::pfet_top
-    foreach name {select_n pass_n out_n} {
-        set top($name) [expr {$n_bottom + [set width_$name]}]
-    }
-    foreach name {select_p pass_p out_p} {
-        set bottom($name) [expr {$p_top - [set width_$name]}]
-    }
+    # drawing values, nMOS from the bottom of its band and pMOS from the top
+    cell::drawing_values {select_n pass_n out_n} {select_p pass_p out_p}
 
     # columns: select inverter, pads, pass gates, output inverter
     set x_select_source 0.175

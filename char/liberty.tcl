@@ -184,6 +184,32 @@ proc liberty::any_of {conditions} {
     return [join $terms |]
 }
 
+# capacitance of a pin, rise, fall and their ranges
+proc liberty::capacitance {out figures} {
+    set average [expr {([dict get $figures rise] + [dict get $figures fall]) / 2.0}]
+    puts $out "      capacitance : [liberty::number $average];"
+    puts $out "      rise_capacitance : [liberty::number [dict get $figures rise]];"
+    puts $out "      fall_capacitance : [liberty::number [dict get $figures fall]];"
+    foreach edge {rise fall} {
+        puts $out "      ${edge}_capacitance_range ([liberty::numbers [dict get $figures ${edge}_range]]);"
+    }
+}
+
+# a timing group of 5 by 5 delay and transition tables
+proc liberty::timing {out pin when sense type arc} {
+    puts $out "      timing () \{"
+    puts $out "        related_pin : \"$pin\";"
+    if {$when ne ""} {
+        puts $out "        when : \"$when\";"
+    }
+    puts $out "        timing_sense : $sense;"
+    puts $out "        timing_type : $type;"
+    foreach {group key} {cell_rise delay_rise rise_transition slew_rise cell_fall delay_fall fall_transition slew_fall} {
+        liberty::table $out 4 $group delay_5x5 [dict get $arc $key]
+    }
+    puts $out "      \}"
+}
+
 # a combinational cell with its leakage, pins, arcs and energies
 proc liberty::logic_cell {out result} {
     set leakage [dict get $result leakage]
@@ -206,13 +232,7 @@ proc liberty::logic_cell {out result} {
     dict for {pin figures} [dict get $result inputs] {
         puts $out "    pin ($pin) \{"
         puts $out "      direction : input;"
-        set average [expr {([dict get $figures rise] + [dict get $figures fall]) / 2.0}]
-        puts $out "      capacitance : [liberty::number $average];"
-        puts $out "      rise_capacitance : [liberty::number [dict get $figures rise]];"
-        puts $out "      fall_capacitance : [liberty::number [dict get $figures fall]];"
-        foreach edge {rise fall} {
-            puts $out "      ${edge}_capacitance_range ([liberty::numbers [dict get $figures ${edge}_range]]);"
-        }
+        liberty::capacitance $out $figures
         puts $out "      max_transition : [liberty::number [lindex $settings::slews end]];"
 
         # energy of an enable pin's disabling edge, by side state
@@ -253,15 +273,8 @@ proc liberty::logic_cell {out result} {
         puts $out "      function : \"$function\";"
         set tristate [liberty::three_state $result $output]
         if {[dict size $tristate]} {
-            set figures [dict get $tristate capacitance]
             puts $out "      three_state : \"[dict get $tristate condition]\";"
-            set average [expr {([dict get $figures rise] + [dict get $figures fall]) / 2.0}]
-            puts $out "      capacitance : [liberty::number $average];"
-            puts $out "      rise_capacitance : [liberty::number [dict get $figures rise]];"
-            puts $out "      fall_capacitance : [liberty::number [dict get $figures fall]];"
-            foreach edge {rise fall} {
-                puts $out "      ${edge}_capacitance_range ([liberty::numbers [dict get $figures ${edge}_range]]);"
-            }
+            liberty::capacitance $out [dict get $tristate capacitance]
         }
         puts $out "      max_capacitance : [liberty::number [lindex $settings::loads end]];"
         set timings [dict create]
@@ -274,17 +287,7 @@ proc liberty::logic_cell {out result} {
                 error "liberty: [dict get $result cell] $output has two $sense arcs from $pin when \"$when\""
             }
             dict set timings $pin $sense $when 1
-            puts $out "      timing () \{"
-            puts $out "        related_pin : \"$pin\";"
-            if {$when ne ""} {
-                puts $out "        when : \"$when\";"
-            }
-            puts $out "        timing_sense : $sense;"
-            puts $out "        timing_type : combinational;"
-            foreach {group key} {cell_rise delay_rise rise_transition slew_rise cell_fall delay_fall fall_transition slew_fall} {
-                liberty::table $out 4 $group delay_5x5 [dict get $arc $key]
-            }
-            puts $out "      \}"
+            liberty::timing $out $pin $when $sense combinational $arc
 
             # energy of a pin with arcs of both senses goes by the states of each sense
             if {$when eq "" && [dict size [dict get $senses $pin]] > 1} {
@@ -310,14 +313,7 @@ proc liberty::logic_cell {out result} {
             dict for {pin tables} [dict get $tristate pins] {
                 foreach {kind type} {enable three_state_enable disable three_state_disable} {
                     set arc [dict get $tables $kind]
-                    puts $out "      timing () \{"
-                    puts $out "        related_pin : \"$pin\";"
-                    puts $out "        timing_sense : [dict get $arc sense];"
-                    puts $out "        timing_type : $type;"
-                    foreach {group key} {cell_rise delay_rise rise_transition slew_rise cell_fall delay_fall fall_transition slew_fall} {
-                        liberty::table $out 4 $group delay_5x5 [dict get $arc $key]
-                    }
-                    puts $out "      \}"
+                    liberty::timing $out $pin "" [dict get $arc sense] $type $arc
                 }
                 puts $out "      internal_power () \{"
                 puts $out "        related_pin : \"$pin\";"

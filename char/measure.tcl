@@ -10,6 +10,31 @@ proc measure::at_rail {value rail vdd what} {
     }
 }
 
+# check that raw holds every key as a finite number
+proc measure::check_values {raw keys} {
+    foreach key $keys {
+        if {![dict exists $raw $key]} {
+            error "measure: no value for $key"
+        }
+        set value [dict get $raw $key]
+        if {![string is double -strict $value] || [regexp -nocase {inf|nan} $value]} {
+            error "measure: $key is '$value', not a number"
+        }
+    }
+}
+
+# check the static currents after the two edges
+proc measure::check_leaks {leaks} {
+    if {[llength $leaks] != 2} {
+        error "measure: [llength $leaks] static currents, not one after each edge"
+    }
+    foreach leak $leaks {
+        if {![string is double -strict $leak] || [regexp -nocase {inf|nan} $leak]} {
+            error "measure: static current '$leak' is not a number"
+        }
+    }
+}
+
 # figures of one table point, in ns, pF and pJ
 # raw holds d, s, q, c, b and e of windows 1 (input rising) and 2 (input falling);
 # leaks holds the static supply current after each window, from the leakage runs
@@ -65,23 +90,8 @@ proc measure::toggle_point {raw vdd times leaks levels} {
             lappend keys b${window}_$output e${window}_$output
         }
     }
-    foreach key $keys {
-        if {![dict exists $raw $key]} {
-            error "measure: no value for $key"
-        }
-        set value [dict get $raw $key]
-        if {![string is double -strict $value] || [regexp -nocase {inf|nan} $value]} {
-            error "measure: $key is '$value', not a number"
-        }
-    }
-    if {[llength $leaks] != 2} {
-        error "measure: [llength $leaks] static currents, not one after each edge"
-    }
-    foreach leak $leaks {
-        if {![string is double -strict $leak] || [regexp -nocase {inf|nan} $leak]} {
-            error "measure: static current '$leak' is not a number"
-        }
-    }
+    measure::check_values $raw $keys
+    measure::check_leaks $leaks
 
     set result [dict create]
     foreach window {1 2} edge {rise fall} span [list [expr {$t2 - $t1}] [expr {$t3 - $t2}]] leak $leaks {
@@ -110,23 +120,8 @@ proc measure::enable_point {raw vdd value disabled load times leaks} {
     set edge [expr {$value ? "rise" : "fall"}]
     set rail [expr {$value ? $vdd : 0.0}]
     set other [expr {$value ? 0.0 : $vdd}]
-    foreach key {d1 s1 q1 q2 c1 c2 b1 e1 b2} {
-        if {![dict exists $raw $key]} {
-            error "measure: no value for $key"
-        }
-        set value_of_key [dict get $raw $key]
-        if {![string is double -strict $value_of_key] || [regexp -nocase {inf|nan} $value_of_key]} {
-            error "measure: $key is '$value_of_key', not a number"
-        }
-    }
-    if {[llength $leaks] != 2} {
-        error "measure: [llength $leaks] static currents, not one after each edge"
-    }
-    foreach leak $leaks {
-        if {![string is double -strict $leak] || [regexp -nocase {inf|nan} $leak]} {
-            error "measure: static current '$leak' is not a number"
-        }
-    }
+    measure::check_values $raw {d1 s1 q1 q2 c1 c2 b1 e1 b2}
+    measure::check_leaks $leaks
     measure::at_rail [dict get $raw b1] $other $vdd "output before it is enabled"
     measure::at_rail [dict get $raw e1] $rail $vdd "output after it is enabled"
     measure::at_rail [dict get $raw b2] $rail $vdd "output before it is disabled"
@@ -158,15 +153,7 @@ proc measure::enable_point {raw vdd value disabled load times leaks} {
 # disable delay and current fall time of one input transition, in ns
 # on and off are the driver's current into the held output before the edge and at the end
 proc measure::disable_point {raw} {
-    foreach key {on off d1 s1} {
-        if {![dict exists $raw $key]} {
-            error "measure: no value for $key"
-        }
-        set value [dict get $raw $key]
-        if {![string is double -strict $value] || [regexp -nocase {inf|nan} $value]} {
-            error "measure: $key is '$value', not a number"
-        }
-    }
+    measure::check_values $raw {on off d1 s1}
     set on [dict get $raw on]
     set off [dict get $raw off]
     if {abs($on) < 1e-9} {

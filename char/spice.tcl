@@ -49,21 +49,63 @@ proc spice::instance {cell ports} {
     return "xdut [join $ports] $cell"
 }
 
+# window times of a two-edge run in ns: both edges, the end of the second window, and the end
+# of the run one print step later, so that a measurement at the window's end stays inside the run
+proc spice::windows {half} {
+    set t1 $settings::lead_ns
+    set t2 [expr {$t1 + $half}]
+    set t3 [expr {$t1 + 2 * $half}]
+    return [list $t1 $t2 $t3 [expr {$t3 + $settings::step_ns}]]
+}
+
+# measurement levels in V: input and output thresholds, and the lower and upper slew levels
+proc spice::levels {vdd} {
+    return [list \
+        [expr {$vdd * $settings::input_threshold / 100.0}] \
+        [expr {$vdd * $settings::output_threshold / 100.0}] \
+        [expr {$vdd * $settings::slew_lower / 100.0}] \
+        [expr {$vdd * $settings::slew_upper / 100.0}]]
+}
+
+# disabling and enabling levels of an enable pin, as source values
+proc spice::pin_levels {disabled} {
+    return [expr {$disabled ? [list "{vdd}" 0] : [list 0 "{vdd}"]}]
+}
+
+# sources of the inputs, all low, and the lines that set them to a vector
+proc spice::input_sources {inputs} {
+    return [lmap name $inputs {string cat "vin_$name $name 0 0"}]
+}
+proc spice::input_vector {vector vdd} {
+    set lines {}
+    dict for {name level} $vector {
+        lappend lines "alter vin_$name dc=[expr {$level ? $vdd : 0}]"
+    }
+    return $lines
+}
+
+# sources that hold the side inputs of a state
+proc spice::side_sources {state} {
+    set lines {}
+    dict for {name level} $state {
+        lappend lines "vside_$name $name 0 [expr {$level ? "{vdd}" : 0}]"
+    }
+    return $lines
+}
+
+# measurement of an output's transition after a start time
+proc spice::slew_measure {key output edge start lower upper} {
+    if {$edge eq "rise"} {
+        return "meas tran $key trig v($output) val=$lower td=${start}n rise=1 targ v($output) val=$upper td=${start}n rise=1"
+    }
+    return "meas tran $key trig v($output) val=$upper td=${start}n fall=1 targ v($output) val=$lower td=${start}n fall=1"
+}
+
 # deck of one arc: the input rises and then falls at every table point
 # returns the deck text and the window times
 proc spice::arc_deck {cell ports corner netlist pin output sense state points half} {
-    set vdd [dict get $corner vdd]
-    set lead $settings::lead_ns
-    set t1 $lead
-    set t2 [expr {$lead + $half}]
-    set t3 [expr {$lead + 2 * $half}]
-
-    # run one print step past the last window, so that a measurement at its end stays inside the run
-    set run_end [expr {$t3 + $settings::step_ns}]
-    set mid [expr {$vdd * $settings::input_threshold / 100.0}]
-    set out_mid [expr {$vdd * $settings::output_threshold / 100.0}]
-    set lower [expr {$vdd * $settings::slew_lower / 100.0}]
-    set upper [expr {$vdd * $settings::slew_upper / 100.0}]
+    lassign [spice::windows $half] t1 t2 t3 run_end
+    lassign [spice::levels [dict get $corner vdd]] mid out_mid lower upper
 
     set lines [spice::header "$cell $pin to $output, [dict get $corner name]" $corner $netlist]
     lappend lines ".param ramp=0.1n cload=1f"
@@ -72,9 +114,7 @@ proc spice::arc_deck {cell ports corner netlist pin output sense state points ha
 
     # related input and side inputs
     lappend lines "vin_$pin $pin 0 pwl(0 0 ${t1}n 0 '${t1}n+ramp' {vdd} ${t2}n {vdd} '${t2}n+ramp' 0)"
-    dict for {name level} $state {
-        lappend lines "vside_$name $name 0 [expr {$level ? "{vdd}" : 0}]"
-    }
+    lappend lines {*}[spice::side_sources $state]
 
     # output edges of the two windows
     if {$sense eq "positive_unate"} {
@@ -94,11 +134,7 @@ proc spice::arc_deck {cell ports corner netlist pin output sense state points ha
         set echo "echo evtchar $index"
         foreach window {1 2} start [list $t1 $t2] stop [list $t2 $t3] edge $edges input {rise fall} {
             lappend lines "meas tran d$window trig v($pin) val=$mid td=${start}n $input=1 targ v($output) val=$out_mid td=${start}n $edge=1"
-            if {$edge eq "rise"} {
-                lappend lines "meas tran s$window trig v($output) val=$lower td=${start}n rise=1 targ v($output) val=$upper td=${start}n rise=1"
-            } else {
-                lappend lines "meas tran s$window trig v($output) val=$upper td=${start}n fall=1 targ v($output) val=$lower td=${start}n fall=1"
-            }
+            lappend lines [spice::slew_measure s$window $output $edge $start $lower $upper]
             lappend lines "meas tran q$window integ i(vvdd) from=${start}n to=${stop}n"
             lappend lines "meas tran c$window integ i(vin_$pin) from=${start}n to=${stop}n"
             lappend lines "meas tran b$window find v($output) at=${start}n"
@@ -116,11 +152,7 @@ proc spice::arc_deck {cell ports corner netlist pin output sense state points ha
 # deck of one input toggled in a state where no output moves, one point per input transition
 # returns the deck text and the window times
 proc spice::toggle_deck {cell ports corner netlist pin outputs state slews load half} {
-    set lead $settings::lead_ns
-    set t1 $lead
-    set t2 [expr {$lead + $half}]
-    set t3 [expr {$lead + 2 * $half}]
-    set run_end [expr {$t3 + $settings::step_ns}]
+    lassign [spice::windows $half] t1 t2 t3 run_end
 
     set lines [spice::header "$cell $pin toggle, [dict get $corner name]" $corner $netlist]
     lappend lines ".param ramp=0.1n"
@@ -131,9 +163,7 @@ proc spice::toggle_deck {cell ports corner netlist pin outputs state slews load 
 
     # toggled input and side inputs
     lappend lines "vin_$pin $pin 0 pwl(0 0 ${t1}n 0 '${t1}n+ramp' {vdd} ${t2}n {vdd} '${t2}n+ramp' 0)"
-    dict for {name level} $state {
-        lappend lines "vside_$name $name 0 [expr {$level ? "{vdd}" : 0}]"
-    }
+    lappend lines {*}[spice::side_sources $state]
 
     lappend lines ".control" "set noaskquit"
     set index 0
@@ -167,15 +197,8 @@ proc spice::toggle_deck {cell ports corner netlist pin outputs state slews load 
 # returns the deck text and the window times
 proc spice::enable_deck {cell ports corner netlist pin output state points half disabled value} {
     set vdd [dict get $corner vdd]
-    set lead $settings::lead_ns
-    set t1 $lead
-    set t2 [expr {$lead + $half}]
-    set t3 [expr {$lead + 2 * $half}]
-    set run_end [expr {$t3 + $settings::step_ns}]
-    set mid [expr {$vdd * $settings::input_threshold / 100.0}]
-    set out_mid [expr {$vdd * $settings::output_threshold / 100.0}]
-    set lower [expr {$vdd * $settings::slew_lower / 100.0}]
-    set upper [expr {$vdd * $settings::slew_upper / 100.0}]
+    lassign [spice::windows $half] t1 t2 t3 run_end
+    lassign [spice::levels $vdd] mid out_mid lower upper
 
     set lines [spice::header "$cell $pin enabling $output, [dict get $corner name]" $corner $netlist]
     lappend lines ".param ramp=0.1n cload=1f"
@@ -184,12 +207,9 @@ proc spice::enable_deck {cell ports corner netlist pin output state points half 
     lappend lines ".ic v($output)=[expr {$value ? 0 : $vdd}]"
 
     # enable pin from its disabled level and back, side inputs held
-    set off [expr {$disabled ? "{vdd}" : 0}]
-    set on  [expr {$disabled ? 0 : "{vdd}"}]
+    lassign [spice::pin_levels $disabled] off on
     lappend lines "vin_$pin $pin 0 pwl(0 $off ${t1}n $off '${t1}n+ramp' $on ${t2}n $on '${t2}n+ramp' $off)"
-    dict for {name level} $state {
-        lappend lines "vside_$name $name 0 [expr {$level ? "{vdd}" : 0}]"
-    }
+    lappend lines {*}[spice::side_sources $state]
     set input_edge  [expr {$disabled ? "fall" : "rise"}]
     set output_edge [expr {$value ? "rise" : "fall"}]
 
@@ -201,11 +221,7 @@ proc spice::enable_deck {cell ports corner netlist pin output state points half 
         lappend lines "alterparam ramp=[settings::ramp $slew]n" "alterparam cload=${load}p" "reset"
         lappend lines "tran ${settings::step_ns}n ${run_end}n"
         lappend lines "meas tran d1 trig v($pin) val=$mid td=${t1}n $input_edge=1 targ v($output) val=$out_mid td=${t1}n $output_edge=1"
-        if {$value} {
-            lappend lines "meas tran s1 trig v($output) val=$lower td=${t1}n rise=1 targ v($output) val=$upper td=${t1}n rise=1"
-        } else {
-            lappend lines "meas tran s1 trig v($output) val=$upper td=${t1}n fall=1 targ v($output) val=$lower td=${t1}n fall=1"
-        }
+        lappend lines [spice::slew_measure s1 $output $output_edge $t1 $lower $upper]
         set echo "echo evtchar $index d1=\$&d1 s1=\$&s1"
         foreach window {1 2} start [list $t1 $t2] stop [list $t2 $t3] {
             lappend lines "meas tran q$window integ i(vvdd) from=${start}n to=${stop}n"
@@ -226,23 +242,17 @@ proc spice::enable_deck {cell ports corner netlist pin output state points half 
 # The output is held at VDD/2 by a source, so the driver that the pin turns off carries
 # a steady current before the edge; the load takes no part.
 proc spice::disable_deck {cell ports corner netlist pin output state slews half disabled} {
-    set vdd [dict get $corner vdd]
-    set lead $settings::lead_ns
-    set t1 $lead
-    set t2 [expr {$lead + $half}]
+    lassign [spice::windows $half] t1 t2
     set run_end [expr {$t2 + $settings::step_ns}]
-    set mid [expr {$vdd * $settings::input_threshold / 100.0}]
+    set mid [lindex [spice::levels [dict get $corner vdd]] 0]
 
     set lines [spice::header "$cell $pin disabling $output, [dict get $corner name]" $corner $netlist]
     lappend lines ".param ramp=0.1n"
     lappend lines [spice::instance $cell $ports]
     lappend lines "vhold $output 0 {vdd/2}"
-    set off [expr {$disabled ? "{vdd}" : 0}]
-    set on  [expr {$disabled ? 0 : "{vdd}"}]
+    lassign [spice::pin_levels $disabled] off on
     lappend lines "vin_$pin $pin 0 pwl(0 $on ${t1}n $on '${t1}n+ramp' $off)"
-    dict for {name level} $state {
-        lappend lines "vside_$name $name 0 [expr {$level ? "{vdd}" : 0}]"
-    }
+    lappend lines {*}[spice::side_sources $state]
     set input_edge [expr {$disabled ? "rise" : "fall"}]
 
     lappend lines ".control" "set noaskquit"
@@ -269,10 +279,7 @@ proc spice::disable_deck {cell ports corner netlist pin output state slews half 
 # deck of the charge that a three-state output takes while it floats, one run per side state,
 # swung by a source from 0 to VDD and back
 proc spice::float_deck {cell ports corner netlist output inputs states half} {
-    set lead $settings::lead_ns
-    set t1 $lead
-    set t2 [expr {$lead + $half}]
-    set t3 [expr {$lead + 2 * $half}]
+    lassign [spice::windows $half] t1 t2 t3 run_end
     set ramp [settings::ramp [lindex $settings::slews 1]]
 
     # charge only over each ramp and a short settling time, so leakage adds little
@@ -282,18 +289,14 @@ proc spice::float_deck {cell ports corner netlist output inputs states half} {
     set lines [spice::header "$cell $output floating, [dict get $corner name]" $corner $netlist]
     lappend lines [spice::instance $cell $ports]
     lappend lines "vswing $output 0 pwl(0 0 ${t1}n 0 '${t1}n+${ramp}n' {vdd} ${t2}n {vdd} '${t2}n+${ramp}n' 0)"
-    foreach name $inputs {
-        lappend lines "vin_$name $name 0 0"
-    }
+    lappend lines {*}[spice::input_sources $inputs]
     lappend lines ".control" "set noaskquit"
     set vdd [dict get $corner vdd]
     set index 0
     foreach state $states {
         incr index
-        dict for {name level} $state {
-            lappend lines "alter vin_$name dc=[expr {$level ? $vdd : 0}]"
-        }
-        lappend lines "tran ${settings::step_ns}n [expr {$t3 + $settings::step_ns}]n"
+        lappend lines {*}[spice::input_vector $state $vdd]
+        lappend lines "tran ${settings::step_ns}n ${run_end}n"
         lappend lines "meas tran c1 integ i(vswing) from=${t1}n to=${end1}n"
         lappend lines "meas tran c2 integ i(vswing) from=${t2}n to=${end2}n"
         lappend lines "echo evtchar $index c1=\$&c1 c2=\$&c2"
@@ -306,17 +309,13 @@ proc spice::float_deck {cell ports corner netlist output inputs states half} {
 proc spice::leakage_deck {cell ports corner netlist inputs vectors} {
     set lines [spice::header "$cell leakage, [dict get $corner name]" $corner $netlist]
     lappend lines [spice::instance $cell $ports]
-    foreach name $inputs {
-        lappend lines "vin_$name $name 0 0"
-    }
+    lappend lines {*}[spice::input_sources $inputs]
     lappend lines ".control" "set noaskquit"
     set vdd [dict get $corner vdd]
     set index 0
     foreach vector $vectors {
         incr index
-        dict for {name level} $vector {
-            lappend lines "alter vin_$name dc=[expr {$level ? $vdd : 0}]"
-        }
+        lappend lines {*}[spice::input_vector $vector $vdd]
         set echo "echo evtchar $index vdd=\$&i_vdd"
         lappend lines "op" "let i_vdd = i(vvdd)"
         foreach name $inputs {
