@@ -140,8 +140,8 @@ of a two-row case against a count of its sites.
 Size
 ----
 
-From ``.ci/run`` on a clean clone of the change that added ``evt_nsel_1``
-(commit 344736c), pinned to two cores with ``taskset -c 0,1``:
+From ``.ci/run`` on a clean clone of the change that added ``evt_ebufn_1``
+(commit b592a61), pinned to two cores with ``taskset -c 0,1``:
 
 .. list-table::
    :header-rows: 1
@@ -150,20 +150,21 @@ From ``.ci/run`` on a clean clone of the change that added ``evt_nsel_1``
    * - Figure
      - Value
    * - core
-     - 24.96 x 20.16 um (503.2 um2), 6 rows of 52 sites
+     - 23.52 x 23.52 um (553.2 um2), 7 rows of 49 sites
    * - die
-     - 31.68 x 26.88 um
+     - 30.24 x 30.24 um
    * - logic cells
-     - 16 ``evt_inv_1``, 8 ``evt_tgsel_1`` and 8 ``evt_nsel_1`` (309.7 um2)
+     - 17 ``evt_inv_1``, 8 ``evt_tgsel_1``, 8 ``evt_nsel_1`` and 2
+       ``evt_ebufn_1`` (340.3 um2)
    * - taps and fillers
-     - 12 ``evt_tap`` (38.7 um2), 35 fillers
+     - 14 ``evt_tap`` (45.2 um2), 41 fillers
    * - utilisation
-     - 61.5% of the core for logic cells, 69.2% with the taps
+     - 61.5% of the core for logic cells, 69.7% with the taps
    * - routing
-     - 551 um of wire (365 um on Metal2, 186 um on Metal3), 173 vias, no
-       violation left by the detailed router
+     - 588 um of wire (355 um on Metal2, 226 um on Metal3, 7 um on Metal4),
+       191 vias, no violation left by the detailed router
    * - flow time
-     - 2 s for ``block/flow.tcl``
+     - 5 s for ``block/flow.tcl``
 
 Three further runs of the same flow, not part of CI, show its range. They were
 made with the earlier block of 16 ``evt_inv_1`` and no selector. With

@@ -341,3 +341,8 @@ the four corners took 301 s. That was 137 ngspice runs and 1,565 points:
 716 points of ``evt_nsel_1``, whose corners took 84 to 112 s each because
 every half period is 12 ns, 741 of ``evt_tgsel_1`` at 27 to 32 s a
 corner, and 108 of ``evt_inv_1``.
+
+``evt_ebufn_1`` adds 9 runs and 96 points a corner (leakage, the A arc, an
+enable and a disable run for each level of A, the floating run and the toggle
+of A with TE_B high). In the ``.ci/run`` of commit b592a61 on 2 cores its four
+corners took 13.9 to 19.7 s each.
