@@ -39,5 +39,4 @@ if {[catch {
     puts stderr "ebufn_kit: $message"
     exit 1
 }
-puts [format "sg13g2_ebufn_2 at %s: largest current %.4g nA %s Z, with %s" $corner_name $leakage \
-    [expr {$current < 0 ? "into" : "out of"}] [ebufn::describe $state]]
+puts "sg13g2_ebufn_2 at $corner_name: [ebufn::summary $leakage $state $current]"

@@ -11,5 +11,4 @@ if {[catch {
 puts [format "z_leak_na = %.6g" $leakage]
 
 # the state behind it, as a note
-puts stderr [format "ebufn_off: largest current %.4g nA %s Z, with %s" \
-    $leakage [expr {$current < 0 ? "into" : "out of"}] [ebufn::describe $state]]
+puts stderr "ebufn_off: [ebufn::summary $leakage $state $current]"

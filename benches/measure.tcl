@@ -245,6 +245,12 @@ proc ebufn::off_leakage {folder} {
     return [list [expr {1e9 * abs($current)}] $state [expr {1e9 * $current}]]
 }
 
+# one line on the largest current and the state behind it
+proc ebufn::summary {leakage state current} {
+    return [format "largest current %.4g nA %s Z, with %s" $leakage \
+        [expr {$current < 0 ? "into" : "out of"}] [ebufn::describe $state]]
+}
+
 # words for a state name such as z1_a0
 proc ebufn::describe {state} {
     if {![regexp {^z([01])_a([01])$} $state -> z a]} {

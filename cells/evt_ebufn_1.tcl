@@ -38,7 +38,6 @@ cell::generate evt_ebufn_1 8 {
     set en_line  [expr {$top(out_n) + 0.07}]
     set te_line  [expr {$bottom(out_p) - 0.07 - $gate}]
     set ab_y     [expr {$top(out_n) + 0.14}]
-    set en_y     $en_line
     if {$ab_y + $cont + 0.18 > [cell::m1y 4] - $pin_half} {
         error "out_n pushes the a_b wire into the pins on track 4"
     }
@@ -74,7 +73,7 @@ cell::generate evt_ebufn_1 8 {
     # gate contacts: A and TE_B under their pins, a_b and EN beside their drains
     gate_contact $x_a_cont $input_y
     gate_contact $x_ab_cont $ab_y
-    gate_contact $x_en_cont $en_y
+    gate_contact $x_en_cont $en_line
     gate_contact $x_te_cont $input_y
     rect poly $x_gate_te [expr {$input_y - 0.07}] $x_te_cont [expr {$input_y + $cont + 0.07}]
 
@@ -108,7 +107,7 @@ cell::generate evt_ebufn_1 8 {
     rect m1 $x_ab $ab_y [expr {$x_ab_cont + $cont + 0.05}] [expr {$ab_y + $cont}]
 
     # EN contact joined to its strap
-    rect m1 $x_en_cont [expr {$en_y - 0.05}] [expr {$x_en + $cont}] [expr {$en_y + $cont + 0.05}]
+    rect m1 $x_en_cont [expr {$en_line - 0.05}] [expr {$x_en + $cont}] [expr {$en_line + $cont + 0.05}]
 
     # pins, reaching 0.05 past the gate contacts at their left ends
     cell::pin A 4 [expr {$x_a_cont - 0.05}] [lindex $span_a 1] input

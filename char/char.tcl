@@ -56,6 +56,19 @@ proc char::grid {} {
     return $result
 }
 
+# static supply currents of a state with the pin at each of the given levels, from the leakage runs
+proc char::static_currents {supply state pin levels} {
+    set result {}
+    foreach level $levels {
+        set key [char::vector_key [dict replace $state $pin $level]]
+        if {![dict exists $supply $key]} {
+            error "char: no leakage run for $key"
+        }
+        lappend result [dict get $supply $key]
+    }
+    return $result
+}
+
 # figures of one arc over a list of points
 proc char::run_arc {run cell ports corner netlist pin output sense state points half supply} {
     set vdd [dict get $corner vdd]
@@ -70,15 +83,7 @@ proc char::run_arc {run cell ports corner netlist pin output sense state points 
     }
 
     # static supply current after the input rises and after it falls
-    set leaks {}
-    foreach level {1 0} {
-        set vector [dict replace $state $pin $level]
-        set key [char::vector_key $vector]
-        if {![dict exists $supply $key]} {
-            error "char: no leakage run for $key"
-        }
-        lappend leaks [dict get $supply $key]
-    }
+    set leaks [char::static_currents $supply $state $pin {1 0}]
 
     set result {}
     foreach raw [spice::parse $log $keys [llength $points]] point $points {
@@ -96,14 +101,7 @@ proc char::run_toggle {run cell ports corner netlist pin outputs state half supp
     set load [lindex $settings::loads 0]
 
     # static supply current after the input rises and after it falls
-    set leaks {}
-    foreach level {1 0} {
-        set key [char::vector_key [dict replace $state $pin $level]]
-        if {![dict exists $supply $key]} {
-            error "char: no leakage run for $key"
-        }
-        lappend leaks [dict get $supply $key]
-    }
+    set leaks [char::static_currents $supply $state $pin {1 0}]
 
     lassign [spice::toggle_deck $cell $ports $corner $netlist $pin [dict keys $outputs] $state \
         $settings::slews $load $half] deck times
@@ -160,28 +158,16 @@ proc char::enable_states {function condition pin inputs} {
     return $result
 }
 
-# static supply current of a vector, from the leakage runs
-proc char::static_current {supply vector} {
-    set key [char::vector_key $vector]
-    if {![dict exists $supply $key]} {
-        error "char: no leakage run for $key"
-    }
-    return [dict get $supply $key]
-}
-
 # enable and disable figures of a three-state output for one enable pin, in every side state
 proc char::run_three_state {run cell ports corner netlist pin output function condition inputs half supply} {
     set vdd [dict get $corner vdd]
     set points [char::grid]
-    set load [lindex $settings::loads 0]
-    set keys {d1 s1 q1 q2 c1 c2 b1 e1 b2 e2}
+    set keys {d1 s1 q1 q2 c1 c2 b1 e1 b2}
     set result {}
     foreach entry [char::enable_states $function $condition $pin $inputs] {
         dict with entry {}
         set tag [join [list $pin $output {*}[string map {" " ""} $state]] _]
-        set leaks [list \
-            [char::static_current $supply [dict replace $state $pin [expr {!$disabled}]]] \
-            [char::static_current $supply [dict replace $state $pin $disabled]]]
+        set leaks [char::static_currents $supply $state $pin [list [expr {!$disabled}] $disabled]]
 
         # enable edge at every table point, then the disable edge with the output floating
         lassign [spice::enable_deck $cell $ports $corner $netlist $pin $output $state $points $half \
@@ -216,6 +202,26 @@ proc char::run_three_state {run cell ports corner netlist pin output function co
     return $result
 }
 
+# the run of the slowest side state among those whose output is or is not enabled to a value,
+# by the mean of one figure over its points
+proc char::slowest_run {runs kind key value match} {
+    set delays [dict create]
+    set chosen [dict create]
+    foreach entry $runs {
+        if {([dict get $entry value] == $value) == $match} {
+            dict set delays [dict get $entry state] [char::column [dict get $entry $kind] $key]
+            dict set chosen [dict get $entry state] $entry
+        }
+    }
+    if {![dict size $delays]} {
+        if {$match} {
+            error "char: no side state enables the output to $value"
+        }
+        error "char: no side state drives the output to [expr {!$value}] before it is disabled"
+    }
+    return [dict get $chosen [screen::slowest $delays]]
+}
+
 # tables of the enable and disable arcs from the runs of each side state: the slowest state of
 # each output edge. A disable rises when the output leaves 0 and falls when it leaves 1.
 proc char::three_state_tables {runs} {
@@ -224,34 +230,12 @@ proc char::three_state_tables {runs} {
     set disable [dict create sense [expr {$disabled ? "positive_unate" : "negative_unate"}]]
     set energies {}
     foreach edge {rise fall} value {1 0} {
-        set delays [dict create]
-        set chosen [dict create]
-        foreach entry $runs {
-            if {[dict get $entry value] == $value} {
-                dict set delays [dict get $entry state] [char::column [dict get $entry enable] delay_$edge]
-                dict set chosen [dict get $entry state] $entry
-            }
-        }
-        if {![dict size $delays]} {
-            error "char: no side state enables the output to $value"
-        }
-        set entry [dict get $chosen [screen::slowest $delays]]
+        set entry [char::slowest_run $runs enable delay_$edge $value 1]
         set enable [dict merge $enable [char::edge_tables [dict get $entry enable] $edge]]
         dict set enable state_$edge [dict get $entry state]
 
         # disable tables from the state that is slowest to cut its driver, alike at every load
-        set delays [dict create]
-        set chosen [dict create]
-        foreach entry $runs {
-            if {[dict get $entry value] != $value} {
-                dict set delays [dict get $entry state] [char::column [dict get $entry disable] delay]
-                dict set chosen [dict get $entry state] $entry
-            }
-        }
-        if {![dict size $delays]} {
-            error "char: no side state drives the output to [expr {!$value}] before it is disabled"
-        }
-        set entry [dict get $chosen [screen::slowest $delays]]
+        set entry [char::slowest_run $runs disable delay $value 0]
         foreach key {delay slew} {
             set values {}
             foreach figures [dict get $entry disable] {
@@ -285,7 +269,7 @@ proc char::float_capacitance {run cell ports corner netlist output condition inp
     if {![llength $states]} {
         error "char: $output of $cell never floats"
     }
-    lassign [spice::float_deck $cell $ports $corner $netlist $output $inputs $states $half] deck times
+    set deck [spice::float_deck $cell $ports $corner $netlist $output $inputs $states $half]
     set folder [file join $run float_$output]
     puts "  ngspice: $cell $output floating, [llength $states] states"
     set log [spice::run $folder $deck]
@@ -453,6 +437,10 @@ proc char::logic_cell {cell description corner netlist run} {
         dict set supply [char::vector_key $vector] [dict get $raw vdd]
     }
 
+    # table point at which pin capacitance is stated
+    lassign $settings::capacitance_point row column
+    set index [expr {($row - 1) * [llength $settings::loads] + $column - 1}]
+
     # arcs: screen the side states of each input and sense, tabulate the slowest
     set arcs {}
     set screens {}
@@ -490,8 +478,6 @@ proc char::logic_cell {cell description corner netlist run} {
                 }
 
                 # input charge over every full run, and at the stated point of each
-                lassign $settings::capacitance_point row column
-                set index [expr {($row - 1) * [llength $settings::loads] + $column - 1}]
                 dict for {state run_figures} [dict get $tabulated runs] {
                     foreach edge {rise fall} {
                         dict lappend capacitance ${edge}_$pin {*}[char::column $run_figures cap_$edge]
@@ -504,8 +490,6 @@ proc char::logic_cell {cell description corner netlist run} {
 
     # enable and disable arcs of each three-state output, and its capacitance while it floats
     set tristate [dict create]
-    lassign $settings::capacitance_point row column
-    set index [expr {($row - 1) * [llength $settings::loads] + $column - 1}]
     dict for {output condition} $three_state {
         set function [dict get $description outputs $output]
         foreach pin [logic::names $condition] {

@@ -210,6 +210,19 @@ proc liberty::timing {out pin when sense type arc} {
     puts $out "      \}"
 }
 
+# an internal_power group of an output, related to a pin, with 5 by 5 energy tables
+proc liberty::arc_power {out pin when figures} {
+    puts $out "      internal_power () \{"
+    puts $out "        related_pin : \"$pin\";"
+    if {$when ne ""} {
+        puts $out "        when : \"$when\";"
+    }
+    foreach {group key} {rise_power energy_rise fall_power energy_fall} {
+        liberty::table $out 4 $group energy_5x5 [dict get $figures $key]
+    }
+    puts $out "      \}"
+}
+
 # a combinational cell with its leakage, pins, arcs and energies
 proc liberty::logic_cell {out result} {
     set leakage [dict get $result leakage]
@@ -297,15 +310,7 @@ proc liberty::logic_cell {out result} {
                 error "liberty: [dict get $result cell] $output has two internal_power groups for $pin when \"$when\""
             }
             dict set powers $pin $when 1
-            puts $out "      internal_power () \{"
-            puts $out "        related_pin : \"$pin\";"
-            if {$when ne ""} {
-                puts $out "        when : \"$when\";"
-            }
-            foreach {group key} {rise_power energy_rise fall_power energy_fall} {
-                liberty::table $out 4 $group energy_5x5 [dict get $arc $key]
-            }
-            puts $out "      \}"
+            liberty::arc_power $out $pin $when $arc
         }
 
         # enable and disable arcs, with the energy of each enabling edge
@@ -315,12 +320,7 @@ proc liberty::logic_cell {out result} {
                     set arc [dict get $tables $kind]
                     liberty::timing $out $pin "" [dict get $arc sense] $type $arc
                 }
-                puts $out "      internal_power () \{"
-                puts $out "        related_pin : \"$pin\";"
-                foreach {group key} {rise_power energy_rise fall_power energy_fall} {
-                    liberty::table $out 4 $group energy_5x5 [dict get $tables enable $key]
-                }
-                puts $out "      \}"
+                liberty::arc_power $out $pin "" [dict get $tables enable]
             }
         }
         puts $out "    \}"

@@ -227,11 +227,12 @@ proc spice::enable_deck {cell ports corner netlist pin output state points half 
             lappend lines "meas tran q$window integ i(vvdd) from=${start}n to=${stop}n"
             lappend lines "meas tran c$window integ i(vin_$pin) from=${start}n to=${stop}n"
             lappend lines "meas tran b$window find v($output) at=${start}n"
-            lappend lines "meas tran e$window find v($output) at=${stop}n"
-            foreach key {q c b e} {
-                append echo " $key$window=\$&$key$window"
-            }
+            append echo " q$window=\$&q$window c$window=\$&c$window b$window=\$&b$window"
         }
+
+        # the output floats after the second edge, so only its enabled level is read
+        lappend lines "meas tran e1 find v($output) at=${t2}n"
+        append echo " e1=\$&e1"
         lappend lines $echo
     }
     lappend lines "quit" ".endc" ".end"
@@ -279,7 +280,7 @@ proc spice::disable_deck {cell ports corner netlist pin output state slews half 
 # deck of the charge that a three-state output takes while it floats, one run per side state,
 # swung by a source from 0 to VDD and back
 proc spice::float_deck {cell ports corner netlist output inputs states half} {
-    lassign [spice::windows $half] t1 t2 t3 run_end
+    lassign [spice::windows $half] t1 t2 - run_end
     set ramp [settings::ramp [lindex $settings::slews 1]]
 
     # charge only over each ramp and a short settling time, so leakage adds little
@@ -302,7 +303,7 @@ proc spice::float_deck {cell ports corner netlist output inputs states half} {
         lappend lines "echo evtchar $index c1=\$&c1 c2=\$&c2"
     }
     lappend lines "quit" ".endc" ".end"
-    return [list [join $lines \n] [list $t1 $t2 $t3]]
+    return [join $lines \n]
 }
 
 # deck of the static supply current at every input vector

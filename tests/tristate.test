@@ -8,6 +8,7 @@ source [file join $char_dir char.tcl]
 source [file join $char_dir libread.tcl]
 source [file join $char_dir verilog.tcl]
 source [file join $char_dir liberty.tcl]
+source [file join $root benches measure.tcl]
 set cases [file join $root tests cases]
 set tristate_limits [file join $root signoff evtrak.limits.toml]
 set tristate_work [file join $work tristate]
@@ -486,36 +487,8 @@ proc typical_library {} {
     return $::typical_library
 }
 
-# read wrdata columns by name
-proc wrdata_columns {path} {
-    if {![file readable $path]} {
-        error "cannot read wrdata file $path"
-    }
-    set in [open $path]
-    set lines [split [string trim [read $in]] \n]
-    close $in
-    set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {[lindex $names 0] ne "time" || [llength $lines] < 3} {
-        error "$path holds no waveform"
-    }
-    set columns [dict create]
-    foreach line [lrange $lines 1 end] {
-        set values [regexp -all -inline {\S+} $line]
-        if {[llength $values] != [llength $names]} {
-            error "$path: cannot read '$line'"
-        }
-        foreach name $names value $values {
-            if {![string is double -strict $value] || [regexp -nocase {inf|nan} $value]} {
-                error "$path: $name is '$value', not a number"
-            }
-            dict lappend columns $name $value
-        }
-    }
-    return $columns
-}
-
 # run a second deck on the extracted netlist
-proc second_sim {name} {
+proc second_sim {name columns} {
     if {![file readable $::ebufn_netlist]} {
         error "cannot read the extracted netlist $::ebufn_netlist"
     }
@@ -523,7 +496,7 @@ proc second_sim {name} {
         [case_text tristate_${name}_second_sim.sp]]
     set folder [file join $::tristate_work second_sim_$name]
     spice::run $folder $deck
-    return [wrdata_columns [file join $folder $name.dat]]
+    return [restore::read_wrdata [file join $folder $name.dat] [concat time $columns]]
 }
 
 # interpolate a waveform at a time
@@ -539,19 +512,12 @@ proc value_at {times values at} {
     error "the waveform does not span $at s"
 }
 
-# find the first crossing after start
+# find the first crossing after start, either way
 proc crossing {times values level start} {
-    set last_time ""
-    foreach time $times value $values {
-        if {$last_time ne "" && $time > $start && ($last_value - $level) * ($value - $level) <= 0
-                && $value != $last_value} {
-            set found [expr {$last_time + ($level - $last_value) * ($time - $last_time) / ($value - $last_value)}]
-            if {$found >= $start} {
-                return $found
-            }
+    foreach found [restore::crossings $times $values $level] {
+        if {[lindex $found 0] >= $start} {
+            return [lindex $found 0]
         }
-        set last_time $time
-        set last_value $value
     }
     error "the waveform never crosses $level after $start s"
 }
@@ -627,7 +593,7 @@ test tristate-run-1.0 {the typical disable delays and transitions agree with a s
     }
 
     # find the crossings of the second run
-    set columns [second_sim disable]
+    set columns [second_sim disable {v(te) i(vhold_low) i(vhold_high)}]
     set times [dict get $columns time]
     set start 100e-12
     set input_mid [crossing $times [dict get $columns v(te)] 0.6 0.0]
@@ -673,7 +639,8 @@ test tristate-run-1.1 {the typical enable and disable energies agree with a seco
     }
 
     # integrate the supplies of the second run
-    set columns [second_sim energy]
+    set columns [second_sim energy {i(vdd_enable_rise) i(vdd_enable_fall) i(vdd_disable_low)
+        i(vdd_disable_high) i(vdd_static_rise) i(vdd_static_fall) i(vdd_static_low) i(vdd_static_high)}]
     set times [dict get $columns time]
     set report {}
     foreach {key static load} {
