@@ -33,10 +33,10 @@ PYTHON_EXE ?= python3
 TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 LAYER_MAP := $(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.map
 
-.PHONY: all cells lib block compare views check test signoff pending clean
+.PHONY: all cells lib block decks kit-report compare views check test signoff pending clean
 .DELETE_ON_ERROR:
 
-all: cells build/template/evt_site.lef lib block
+all: cells build/template/evt_site.lef lib block decks
 
 cells: $(GDS) $(LEF)
 
@@ -99,6 +99,21 @@ $(BLOCK)/muxrow.gds: block/merge.py $(BLOCK)/muxrow.def $(GDS) $(LEF)
 
 block: $(BLOCK)/muxrow.gds
 
+# template deck, one run per own cell, failing on any marker
+TEMPLATE_DECK := decks/template.drc decks/template.tcl template/check.tcl template/template.tcl
+
+build/decks/template/%.txt: build/gds/%.gds $(TEMPLATE_DECK)
+	@mkdir -p build/log/decks
+	@log=build/log/decks/template_$*.log; \
+	tclsh decks/template.tcl -gds $< -out build/decks/template >$$log 2>&1 || { cat $$log; exit 1; }; \
+	echo "$*: $$(tail -1 $$log)"
+
+decks: $(ALL_CELLS:%=build/decks/template/%.txt)
+
+# the decks on the kit's library, with its own template description
+kit-report:
+	tclsh decks/kit_report.tcl -out reports/kit_library.md
+
 # own cells against their nearest kit cells, outside make all
 COMPARE_CORNERS := typ_1p20V_25C slow_1p08V_m40C
 KIT_CELLS := sg13g2_mux2_1 sg13g2_ebufn_2
@@ -150,10 +165,13 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# own tests, then both sign-off configurations whole, then the open items, whatever failed before
+# own tests, the decks, the kit runs that take seconds, then both sign-off configurations whole,
+# then the open items, whatever failed before
 check: all
 	@status=0; \
 	tclsh tests/all.tcl || status=1; \
+	$(MAKE) --no-print-directory decks || status=1; \
+	tclsh decks/kit_report.tcl -check reports/kit_library.md || status=1; \
 	signoff run signoff/evtrak.toml || status=1; \
 	signoff run signoff/stress.toml || status=1; \
 	$(MAKE) --no-print-directory pending; \

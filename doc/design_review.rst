@@ -26,22 +26,27 @@ First review of the plan
      - high
      - PFET gates stay within y = 1.93 to 2.88. Other P+ Activ may reach 3.00.
      - template check rules ``psd_over_pfet_top`` and
-       ``psd_over_pfet_bottom`` with their limit pairs; signoff ``drc`` item
-       ``evt_inv_1``. The template deck is pending
-       (``release1:deck:template``).
+       ``psd_over_pfet_bottom`` with their limit pairs; template deck rule
+       ``pfet_band`` on every cell in ``make check``, with its pairs
+       ``template_deck-2.pfet_band.top`` and ``.bottom`` (2.88 and 1.93 against
+       2.885 and 1.925); signoff ``drc`` item ``evt_inv_1``.
    * - 2
      - An NFET gate on N+ Activ from y = 0.11 needs its 0.18 end cap (Gat.c)
        down to -0.07, into the flipped row's end cap across VSS.
      - high
      - NFET gates stay within y = 0.27 to 1.31.
-     - template check rule ``nfet_endcap``; signoff ``drc`` item
-       ``evt_inv_1`` and ``abutment`` item ``rows_3.36um``.
+     - template check rule ``nfet_endcap``; template deck rule ``nfet_band``
+       with its pairs ``template_deck-2.nfet_band.bottom`` and ``.top`` (0.27
+       and 1.31 against 0.265 and 1.315); signoff ``drc`` item ``evt_inv_1``
+       and ``abutment`` item ``rows_3.36um``.
    * - 3
      - A logic cell in the flipped row above a tap puts its PFET end cap 0.03
        from the tap's N+ tie under the VDD rail, against Gat.d (0.07).
      - high
      - GatPoly keeps 0.22 from the VDD edge.
-     - template check rule ``poly_to_tie``; signoff ``abutment`` item
+     - template check rule ``poly_to_tie``; template deck rule
+       ``poly_keepout`` with its pair ``template_deck-2.poly_keepout.top``
+       (0.22 against 0.215 from the VDD edge); signoff ``abutment`` item
        ``rows_3.36um``; signoff ``routed`` on ``muxrow``, whose flipped rows
        share their rails (in this block a tap faces only taps across a
        rail).
@@ -53,7 +58,10 @@ First review of the plan
        now 0.21 past both side edges (second review, case 3). ``evt_tap`` is
        the end cell of every row.
      - template check rules ``nwell_side`` and ``psd_side``; tests
-       ``generator-2.0`` and ``generator-2.1``; signoff ``drc`` on all five
+       ``generator-2.0`` and ``generator-2.1``; template deck rules
+       ``nwell_band`` and ``psd_band`` on every cell, taps and fillers
+       included, with their pairs ``template_deck-2.nwell_band.*`` and
+       ``template_deck-2.psd_band.*`` (each side alone for NWell); signoff ``drc`` on all five
        cells, with ``evt_tap`` as tap and end cell; signoff ``routed`` (kit
        DRC of ``muxrow``, whose rows end in ``evt_tap``); the row check of
        ``block/rows.tcl``, test ``block-2.4``.

@@ -165,3 +165,7 @@ protects. It exits with 1 when a rule fails or when the template or the kit
 cannot be read. ``-template FILE`` and ``-kit NAME`` select another template or
 kit. Every rule has a pair of cases in ``tests/cases/template_limits.tcl``, one
 at the limit and one a grid step past it.
+
+The template check judges the numbers. The template conformance deck of
+``doc/decks.rst`` judges each cell's GDS against them, and ``make`` runs it on
+every cell.

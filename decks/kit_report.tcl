@@ -1,0 +1,217 @@
+# Decks on the kit's library
+
+source [file join [file dirname [file normalize [info script]]] template.tcl]
+
+namespace eval kit_report {
+    variable root [file dirname $::template_deck::here]
+    variable description template/sg13g2_stdcell.tcl
+    variable gds {ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds}
+    variable out build/decks/kit
+
+    # findings on the kit's cells; a rule with markers must have a note, a rule without none
+    variable template_notes {
+        rails {
+            The VSS rail of sg13g2_nor3_2 reaches 0.005 past its right edge (x = 4.320 to
+            4.325). The rail of the neighbour covers it in a row, so the slip is harmless.
+            The same shape is counted under metal1_keepout.
+        }
+        nwell_band {
+            Differs by design. The flip-flops, latches, clock gates and sg13g2_mux4_1 move
+            the lower NWell edge to between 1.595 and 2.215 under part of their width, and
+            sg13g2_dlhq_1, sg13g2_nor2b_1, sg13g2_nor2b_2, sg13g2_o21ai_1 and sg13g2_slgcp_1
+            reach 0.01 to 0.06 further past a side edge. Every kit cell ties its own well,
+            so the kit needs no band that abuts exactly.
+        }
+        psd_band {
+            Differs by design. Twelve sequential cells move the lower pSD edge to between
+            1.60 and 2.46 under part of their width, as for NWell, and 13 cells reach up to
+            0.09 further past a side edge than the 0.07 that most cells use.
+        }
+        diffusion {
+            Differs by design. The kit butts its ties to its devices: Activ strips join a
+            source to the tie under a rail, so N+ Activ lies between the VSS tie's pSD
+            (0.18) and 0.30, and P+ Activ between 3.48 and the VDD tie (3.63). The fillers
+            carry such a strip on the VSS side.
+        }
+        metal1_keepout {
+            The rail slip of sg13g2_nor3_2 (see rails).
+        }
+        pins {
+            Differs by design. Kit pins are Metal1 shapes of free form, mostly vertical bars
+            that Metal2 reaches along their length, not horizontal bars on Metal1 tracks.
+            The 6 cells without a marker have no signal pin.
+        }
+    }
+}
+
+# the command line of a kit run, with PDK_ROOT left unexpanded
+proc kit_report::template_command {} {
+    variable description
+    variable gds
+    variable out
+    return "tclsh decks/template.tcl -template $description -gds \$PDK_ROOT/$gds -out $out/template"
+}
+
+# markdown of the template section from the reports of a run
+proc kit_report::template_section {reports} {
+    variable template_notes
+    set cells [dict size $reports]
+    set lines [list "## Template conformance" ""]
+    lappend lines "Made by \`[template_command]\`, with the kit's template description" \
+        "\`$kit_report::description\`." ""
+    lappend lines "| Rule | Cells with markers | Markers | Finding |" "|---|---|---|---|"
+    set listed {}
+    foreach rule $template_deck::rules {
+        set names {}
+        set markers 0
+        dict for {cell report} $reports {
+            set count [lindex [dict get $report $rule] 0]
+            if {$count > 0} {
+                lappend names $cell
+                incr markers $count
+            }
+        }
+        set noted [dict exists $template_notes $rule]
+        if {[llength $names] > 0 && !$noted} {
+            error "rule $rule has markers on the kit's cells but no note"
+        }
+        if {[llength $names] == 0 && $noted} {
+            error "rule $rule has a note but no markers on the kit's cells"
+        }
+        if {$noted} {
+            set finding [join [string trim [dict get $template_notes $rule]]]
+            set finding [regsub -all {\s+} $finding " "]
+            lappend listed $rule $names
+        } else {
+            set finding "meets"
+        }
+        lappend lines "| $rule | [llength $names] of $cells | $markers | $finding |"
+    }
+    lappend lines "" "Cells with markers, by rule:" ""
+    foreach {rule names} $listed {
+        if {2 * [llength $names] > $cells} {
+            set others [lmap cell [dict keys $reports] {expr {$cell in $names ? [continue] : $cell}}]
+            lappend lines "- $rule: every cell but [join $others {, }]"
+        } else {
+            lappend lines "- $rule: [join $names {, }]"
+        }
+    }
+    return [join $lines \n]
+}
+
+# run the template deck on the kit's library
+proc kit_report::template_run {kit} {
+    variable root
+    variable description
+    variable gds
+    variable out
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set path [file join $::env(PDK_ROOT) [string map [list ihp-sg13g2 $kit] $gds]]
+    return [template_deck::run [file join $root $description] $kit [list $path] "" \
+        [file join $root $out template] ""]
+}
+
+# the sections that a run makes now, in report order
+proc kit_report::sections {kit} {
+    return [list template [template_section [template_run $kit]]]
+}
+
+proc kit_report::document {sections} {
+    set text "Generated by \`make kit-report\` (decks/kit_report.tcl); edit the notes there, not this file.\n\n"
+    append text "# QA decks on the kit's sg13g2_stdcell\n\n"
+    append text "Each deck runs on the kit's 84 cells with the kit's template description. The\n"
+    append text "findings need not be zero. Each rule with markers carries a note that says\n"
+    append text "whether the kit differs by design.\n"
+    foreach {name section} $sections {
+        append text "\n$section\n"
+    }
+    return $text
+}
+
+# the section of a committed report that starts with the given heading
+proc kit_report::committed_section {text heading} {
+    set start [string first "\n$heading\n" $text]
+    if {$start < 0} {
+        error "the committed report has no section \"$heading\""
+    }
+    incr start
+    set end [string first "\n## " $text [expr {$start + 1}]]
+    if {$end < 0} {
+        set end [string length $text]
+    }
+    return [string trimright [string range $text $start [expr {$end - 1}]]]
+}
+
+# compare the sections that a run makes with the committed report; returns the differences
+proc kit_report::compare {path sections} {
+    if {![file readable $path]} {
+        error "report $path is missing"
+    }
+    set in [open $path]
+    set text [read $in]
+    close $in
+    set differences {}
+    foreach {name section} $sections {
+        set heading [lindex [split $section \n] 0]
+        set committed [split [committed_section $text $heading] \n]
+        set made [split [string trimright $section] \n]
+        set count [expr {max([llength $committed], [llength $made])}]
+        for {set line 0} {$line < $count} {incr line} {
+            if {[lindex $committed $line] ne [lindex $made $line]} {
+                lappend differences "$name line [expr {$line + 1}]: committed \"[lindex $committed $line]\", made \"[lindex $made $line]\""
+            }
+        }
+    }
+    return $differences
+}
+
+proc kit_report::main {arguments} {
+    set kit ihp-sg13g2
+    set output ""
+    set check ""
+    foreach {option value} $arguments {
+        switch -- $option {
+            -kit    { set kit $value }
+            -out    { set output $value }
+            -check  { set check $value }
+            default {
+                puts stderr "usage: kit_report.tcl ?-kit NAME? (-out FILE | -check FILE)"
+                return 1
+            }
+        }
+    }
+    if {($output eq "") == ($check eq "")} {
+        puts stderr "kit report: give one of -out and -check"
+        return 1
+    }
+    if {[catch {sections $kit} sections]} {
+        puts stderr "kit report: $sections"
+        return 1
+    }
+    if {$output ne ""} {
+        set handle [open $output w]
+        puts -nonewline $handle [document $sections]
+        close $handle
+        puts "kit report: wrote $output"
+        return 0
+    }
+    if {[catch {compare $check $sections} differences]} {
+        puts stderr "kit report: $differences"
+        return 1
+    }
+    foreach line $differences {
+        puts "kit report: $line"
+    }
+    if {[llength $differences] > 0} {
+        puts "kit report: the kit run differs from $check; run make kit-report and commit it"
+        return 1
+    }
+    puts "kit report: the kit run matches $check"
+    return 0
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    exit [kit_report::main $argv]
+}
