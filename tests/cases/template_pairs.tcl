@@ -15,6 +15,8 @@ set template_pairs {
     nwell_band     bottom         2  1.62   1.615  {nwell_bottom}  {}
     nwell_band     top            2  3.75   3.755  {nwell_top}     {}
     psd_band       sides          2  0.21   0.205  {psd_overhang}  {}
+    psd_band       left_only      2  0.21   0.205  {}              {property MASKHINTS_PSD "-$v 1.62 1.17 3.18"}
+    psd_band       right_only     2  0.21   0.205  {}              {property MASKHINTS_PSD "-0.21 1.62 [expr {0.96 + $v}] 3.18"}
     psd_band       bottom         2  1.62   1.625  {psd_bottom}    {}
     psd_band       top            2  3.18   3.185  {psd_top}       {}
     psd_band       tie_patch      2  1.28   1.285  {}              {rect psd 0.30 0.28 0.66 $v}
