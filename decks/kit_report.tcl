@@ -58,7 +58,9 @@ proc kit_report::template_section {reports} {
     set cells [dict size $reports]
     set lines [list "## Template conformance" ""]
     lappend lines "Made by \`[template_command]\`, with the kit's template description" \
-        "\`$kit_report::description\`." ""
+        "\`$kit_report::description\`. The kit states no device bands, keep-outs or gate" \
+        "contact band, so the description takes those numbers as the extremes over the" \
+        "84 cells, and the kit meets those rules by construction." ""
     lappend lines "| Rule | Cells with markers | Markers | Finding |" "|---|---|---|---|"
     set listed {}
     foreach rule $template_deck::rules {

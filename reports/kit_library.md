@@ -9,7 +9,9 @@ whether the kit differs by design.
 ## Template conformance
 
 Made by `tclsh decks/template.tcl -template template/sg13g2_stdcell.tcl -gds $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds -out build/decks/kit/template`, with the kit's template description
-`template/sg13g2_stdcell.tcl`.
+`template/sg13g2_stdcell.tcl`. The kit states no device bands, keep-outs or gate
+contact band, so the description takes those numbers as the extremes over the
+84 cells, and the kit meets those rules by construction.
 
 | Rule | Cells with markers | Markers | Finding |
 |---|---|---|---|
