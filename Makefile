@@ -33,7 +33,7 @@ PYTHON_EXE ?= python3
 TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 LAYER_MAP := $(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.map
 
-.PHONY: all cells lib block decks kit-report compare views check test signoff pending clean
+.PHONY: all cells lib block decks kit-report porosity-report compare views check test signoff pending clean
 .DELETE_ON_ERROR:
 
 all: cells build/template/evt_site.lef lib block decks
@@ -108,7 +108,22 @@ build/decks/template/%.txt: build/gds/%.gds $(TEMPLATE_DECK)
 	tclsh decks/template.tcl -gds $< -out build/decks/template >$$log 2>&1 || { cat $$log; exit 1; }; \
 	echo "$*: $$(tail -1 $$log)"
 
-decks: $(ALL_CELLS:%=build/decks/template/%.txt)
+# porosity deck, one run over the own library, failing on a cell below its pass mark
+POROSITY_DECK := decks/porosity.drc decks/porosity.tcl decks/deck.tcl template/check.tcl template/template.tcl
+POROSITY := tclsh decks/porosity.tcl $(GDS:%=-gds %) -out build/decks/porosity
+
+build/decks/porosity/evtrak.md: $(GDS) $(POROSITY_DECK)
+	@mkdir -p build/log/decks
+	@$(POROSITY) -picture build/decks/porosity/evtrak.png >build/log/decks/porosity.log 2>&1 || \
+		{ cat build/log/decks/porosity.log; exit 1; }
+	@cp build/log/decks/porosity.log $@
+	@grep -E "least porous|picture" $@
+
+decks: $(ALL_CELLS:%=build/decks/template/%.txt) build/decks/porosity/evtrak.md
+
+# the porosity table of the own library, committed as reports/porosity.md
+porosity-report: $(GDS)
+	$(POROSITY) -report reports/porosity.md
 
 # the decks on the kit's library, with its own template description
 kit-report:
@@ -171,6 +186,7 @@ check: all
 	@status=0; \
 	tclsh tests/all.tcl || status=1; \
 	$(MAKE) --no-print-directory decks || status=1; \
+	$(POROSITY) -check reports/porosity.md >/dev/null || { echo "porosity: the run differs from reports/porosity.md"; status=1; }; \
 	tclsh decks/kit_report.tcl -check reports/kit_library.md || status=1; \
 	signoff run signoff/evtrak.toml || status=1; \
 	signoff run signoff/stress.toml || status=1; \

@@ -1,9 +1,10 @@
 # Decks on the kit's library
 
 source [file join [file dirname [file normalize [info script]]] template.tcl]
+source [file join [file dirname [file normalize [info script]]] porosity.tcl]
 
 namespace eval kit_report {
-    variable root [file dirname $::template_deck::here]
+    variable root [file dirname $::deck::here]
     variable description template/sg13g2_stdcell.tcl
     variable gds {ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds}
     variable out build/decks/kit
@@ -107,17 +108,35 @@ proc kit_report::template_run {kit} {
     variable description
     variable gds
     variable out
+    return [template_deck::run [file join $root $description] $kit [list [library $kit]] "" \
+        [file join $root $out template] ""]
+}
+
+# the kit's library GDS under PDK_ROOT
+proc kit_report::library {kit} {
+    variable gds
     if {![info exists ::env(PDK_ROOT)]} {
         error "PDK_ROOT is not set"
     }
-    set path [file join $::env(PDK_ROOT) [string map [list ihp-sg13g2 $kit] $gds]]
-    return [template_deck::run [file join $root $description] $kit [list $path] "" \
-        [file join $root $out template] ""]
+    return [file join $::env(PDK_ROOT) [string map [list ihp-sg13g2 $kit] $gds]]
+}
+
+# the porosity section, with the kit's own Metal2 grid from its description
+proc kit_report::porosity_section {kit} {
+    variable root
+    variable description
+    variable gds
+    variable out
+    set folder [file join $root $out porosity]
+    set reports [porosity::run [file join $root $description] $kit [list [library $kit]] "" \
+        $folder [file join $folder sg13g2_stdcell.png]]
+    set command "tclsh decks/porosity.tcl -template $description -gds \$PDK_ROOT/$gds -out $out/porosity"
+    return [porosity::section $reports $command 1]
 }
 
 # the sections that a run makes now, in report order
 proc kit_report::sections {kit} {
-    return [list template [template_section [template_run $kit]]]
+    return [list template [template_section [template_run $kit]] porosity [porosity_section $kit]]
 }
 
 proc kit_report::document {sections} {
@@ -132,38 +151,12 @@ proc kit_report::document {sections} {
     return $text
 }
 
-# the section of a committed report that starts with the given heading
-proc kit_report::committed_section {text heading} {
-    set start [string first "\n$heading\n" $text]
-    if {$start < 0} {
-        error "the committed report has no section \"$heading\""
-    }
-    incr start
-    set end [string first "\n## " $text [expr {$start + 1}]]
-    if {$end < 0} {
-        set end [string length $text]
-    }
-    return [string trimright [string range $text $start [expr {$end - 1}]]]
-}
-
 # compare the sections that a run makes with the committed report; returns the differences
 proc kit_report::compare {path sections} {
-    if {![file readable $path]} {
-        error "report $path is missing"
-    }
-    set in [open $path]
-    set text [read $in]
-    close $in
     set differences {}
     foreach {name section} $sections {
-        set heading [lindex [split $section \n] 0]
-        set committed [split [committed_section $text $heading] \n]
-        set made [split [string trimright $section] \n]
-        set count [expr {max([llength $committed], [llength $made])}]
-        for {set line 0} {$line < $count} {incr line} {
-            if {[lindex $committed $line] ne [lindex $made $line]} {
-                lappend differences "$name line [expr {$line + 1}]: committed \"[lindex $committed $line]\", made \"[lindex $made $line]\""
-            }
+        foreach line [deck::compare_section $path $section] {
+            lappend differences "$name $line"
         }
     }
     return $differences

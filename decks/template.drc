@@ -2,7 +2,8 @@
 
 # The driver (decks/template.tcl) passes every number with -rd: the template's numbers,
 # the kit's Cnt.e as cnt_e, the GDS files (gds, separated by "|"), the cells to check
-# (cells, empty for every top cell), the report folder (out) and the marker database (rdb).
+# (cells, empty for every top cell), the report folder (out), the file that lists the
+# checked cells (index) and the marker database (rdb).
 
 # read the numbers
 NUMBERS = %w(
@@ -26,9 +27,9 @@ if pin_tracks.empty? || pin_tracks.any? { |k| k !~ /\A[0-9]+\z/ }
   raise "template deck: pin_tracks is missing or garbled (#{$pin_tracks.inspect})"
 end
 pin_tracks = pin_tracks.map(&:to_i)
-[$gds, $out, $rdb].each_with_index do |text, index|
+[$gds, $out, $index, $rdb].each_with_index do |text, position|
   if text.nil? || text.empty?
-    raise "template deck: #{%w(gds out rdb)[index]} is not given"
+    raise "template deck: #{%w(gds out index rdb)[position]} is not given"
   end
 end
 height = (value["track"] * value["tracks"] * 1000).round / 1000.0
@@ -55,7 +56,7 @@ RULES.each do |name, text|
   categories[name] = rdb.create_category(name)
   categories[name].description = text
 end
-index = []
+checked = []
 
 # check one cell of a layout
 def check_cell(cell, value, pin_tracks, height)
@@ -183,9 +184,9 @@ $gds.split("|").each do |path|
     end
     lines << "total #{total}"
     File.write(File.join($out, "#{name}.txt"), lines.join("\n") + "\n")
-    index << name
+    checked << name
   end
 end
 
 rdb.save($rdb)
-File.write(File.join($out, File.basename($rdb, ".lyrdb") + ".cells"), index.join("\n") + "\n")
+File.write($index, checked.join("\n") + "\n")

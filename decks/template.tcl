@@ -1,10 +1,8 @@
 # Template conformance deck driver
 
-source [file join [file dirname [file normalize [info script]]] .. template check.tcl]
+source [file join [file dirname [file normalize [info script]]] deck.tcl]
 
 namespace eval template_deck {
-    variable here [file dirname [file normalize [info script]]]
-
     # rule groups in report order, one per row of the template table
     variable rules {
         boundary rails nwell_band psd_band nfet_band pfet_band diffusion
@@ -12,31 +10,10 @@ namespace eval template_deck {
     }
 }
 
-# the -rd arguments of the deck from a template file and a kit; the deck checks that
-# every number it reads is there and is a number
-proc template_deck::deck_values {template_path kit} {
-    set values [template_check::template_values $template_path]
-    set arguments {}
-    foreach name [lsort [dict keys $values]] {
-        set value [dict get $values $name]
-        if {$name eq "pin_tracks" || [llength $value] == 1} {
-            lappend arguments -rd $name=$value
-        }
-    }
-    set cnt_e [dict get [template_check::kit_rules $kit] Cnt_e]
-    lappend arguments -rd cnt_e=$cnt_e
-    return $arguments
-}
-
 # read one cell report into a dict of rule -> {count boxes}
 proc template_deck::read_report {path} {
     variable rules
-    if {![file readable $path]} {
-        error "report $path is missing"
-    }
-    set in [open $path]
-    set lines [split [string trimright [read $in] \n] \n]
-    close $in
+    set lines [split [string trimright [deck::read_text $path report] \n] \n]
     set counts [dict create]
     set boxes [dict create]
     set rule ""
@@ -80,43 +57,12 @@ proc template_deck::read_report {path} {
 
 # run the deck; returns a dict of cell -> report
 proc template_deck::run {template_path kit gds_files cells out rdb} {
-    variable here
-    set arguments [deck_values $template_path $kit]
-    if {[llength $gds_files] == 0} {
-        error "no GDS file given"
-    }
-    foreach path $gds_files {
-        if {![file readable $path]} {
-            error "GDS file $path is missing"
-        }
-    }
-    file mkdir $out
-    if {$rdb eq ""} {
+    set arguments [deck::template_arguments $template_path $kit Cnt_e]
+    if {$rdb eq "" && [llength $gds_files] > 0} {
         set rdb [file join $out [file rootname [file tail [lindex $gds_files 0]]].lyrdb]
     }
-    set index [file join $out [file rootname [file tail $rdb]].cells]
-    file delete -force $index
-
-    # run KLayout in batch mode
-    set command [list klayout -b -r [file join $here template.drc] {*}$arguments \
-        -rd gds=[join $gds_files |] -rd cells=$cells -rd out=$out -rd rdb=$rdb]
-    if {[catch {exec {*}$command 2>@1} output]} {
-        if {![regexp {template deck: ([^\n]*?)(?: ERROR:|\n|$)} $output -> reason]} {
-            set reason [lindex [lsearch -all -inline -regexp [split $output \n] ERROR] 0]
-        }
-        error "KLayout stopped: $reason"
-    }
-
-    # read the reports of the cells that the deck names
-    if {![file readable $index]} {
-        error "the deck wrote no cell index $index"
-    }
-    set in [open $index]
-    set names [split [string trim [read $in]] \n]
-    close $in
-    if {[llength $names] == 0 || [lindex $names 0] eq ""} {
-        error "the deck checked no cell"
-    }
+    lappend arguments -rd rdb=$rdb
+    set names [deck::run_klayout "template deck" template.drc $arguments $gds_files $cells $out]
     set reports [dict create]
     foreach name $names {
         dict set reports $name [read_report [file join $out $name.txt]]
@@ -159,31 +105,19 @@ proc template_deck::print_tables {reports} {
 }
 
 proc template_deck::main {arguments} {
-    set template_path [file join $::template_check::here template.tcl]
-    set kit ihp-sg13g2
-    set gds_files {}
-    set cells ""
-    set out ""
-    set rdb ""
-    foreach {option value} $arguments {
-        switch -- $option {
-            -template { set template_path $value }
-            -kit      { set kit $value }
-            -gds      { lappend gds_files $value }
-            -cells    { set cells $value }
-            -out      { set out $value }
-            -rdb      { set rdb $value }
-            default {
-                puts stderr "usage: template.tcl ?-template FILE? ?-kit NAME? -gds FILE ?-gds FILE ...? ?-cells LIST? -out DIR ?-rdb FILE?"
-                return 1
-            }
-        }
+    set usage "usage: template.tcl ?-template FILE? ?-kit NAME? -gds FILE ?-gds FILE ...? ?-cells LIST? -out DIR ?-rdb FILE?"
+    set defaults [dict create template [file join $::template_check::here template.tcl] \
+        kit ihp-sg13g2 gds {} cells "" out "" rdb ""]
+    if {[catch {deck::options $arguments $defaults $usage} options]} {
+        puts stderr $options
+        return 1
     }
-    if {$out eq "" || [llength $arguments] % 2} {
+    dict with options {}
+    if {$out eq ""} {
         puts stderr "template deck: -out is not given"
         return 1
     }
-    if {[catch {run $template_path $kit $gds_files $cells $out $rdb} reports]} {
+    if {[catch {run $template $kit $gds $cells $out $rdb} reports]} {
         puts stderr "template deck: $reports"
         return 1
     }

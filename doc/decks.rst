@@ -153,3 +153,62 @@ it, which must fire the named rule. Where a rule reads the nearer of two edges,
 the pair is drawn on each side in turn. ``tests/cases/template_draw.tcl`` draws
 all of them in one Magic run, and ``tests/template_deck.test`` checks them in
 one KLayout run.
+
+Porosity
+--------
+
+``decks/porosity.drc`` measures how much room each cell leaves for Metal2
+routing over it, in the sense of Cell Libraries for Pass-Transistor Logic and
+Application Examples (section 4.2, Table 5), which gives 0.32 of the area over
+its CMOS cells and 0.13 over its transmission-gate cells as routable in Metal2.
+It reports two figures per cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 55 20
+
+   * - Figure
+     - Definition
+     - Pass mark
+   * - Metal2-free area
+     - 1 less the area of Metal2 (10/0 and its pin shapes 10/2) inside the cell
+       boundary, over the boundary area
+     - none, compared with the paper
+   * - Free-track fraction
+     - the share of the cell's Metal2 tracks (x = ``m2_offset`` + j
+       ``site``, from 0 up to the cell width) that are free over the full
+       height
+     - at least 0.75
+
+A track is free when a wire of the least Metal2 width (Mn.a, 0.20) on it keeps
+the least Metal2 space (Mn.b, 0.21) to every Metal2 shape of the cell, so a
+shape closer than 0.31 to the track's centre line blocks it. Both values come
+from the kit's rule values, and the grid comes from the template description:
+Evtrak's tracks lie on the site centres (``m2_offset`` 0.24), and the kit's on
+its technology LEF grid (pitch 0.48 from x = 0).
+
+.. code-block:: sh
+
+   tclsh decks/porosity.tcl -gds build/gds/evt_inv_1.gds -out build/decks/porosity -picture build/decks/porosity/evtrak.png
+   tclsh decks/porosity.tcl -template template/sg13g2_stdcell.tcl -gds $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds -out build/kit
+
+The driver prints a table with a row per cell, then the share of the whole
+library's cell area that is free of Metal2 and the least porous cell (the least
+free-track fraction, then the least free area). It exits with 1 when a cell is
+below the pass mark and prints a line such as ``below 0.75: evt_tgsel_1
+free-track fraction 0.00`` for each. ``OUT/CELL.txt`` lists the cell's width,
+its Metal2 area and each track with its state. ``-picture`` writes a PNG of the
+cells in rows, each with its free tracks in green and its blocked tracks in red.
+
+``make`` runs the deck on the own library into ``build/decks/porosity/`` and
+writes ``evtrak.png`` there. ``make porosity-report`` writes the table into
+``reports/porosity.md``, and ``make check`` fails when a new run differs from
+it. ``make kit-report`` adds the kit's table to ``reports/kit_library.md``,
+listing only the cells that carry Metal2, and ``make check`` compares it too.
+
+The fault ``metal2_strap`` of ``signoff/evtrak.toml`` lays a Metal2 strap
+across ``evt_tgsel_1`` in its generator, and the deck must report its
+free-track fraction of 0.00. The limit pairs are strapped fillers drawn by
+``tests/cases/porosity_draw.tcl``: a strap that ends exactly 0.31 from the
+second track leaves 0.75 of the tracks free, and the same strap 0.005 wider
+leaves 0.50.

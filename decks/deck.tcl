@@ -1,0 +1,123 @@
+# QA deck driver pieces
+
+source [file join [file dirname [file normalize [info script]]] .. template check.tcl]
+
+namespace eval deck {
+    variable here [file dirname [file normalize [info script]]]
+}
+
+# -rd arguments of a deck: every single-word value of a template file, its pin tracks, and
+# the named rule values of the kit in lower case; the deck checks the numbers that it reads
+proc deck::template_arguments {template_path kit kit_names} {
+    set values [template_check::template_values $template_path]
+    set arguments {}
+    foreach name [lsort [dict keys $values]] {
+        set value [dict get $values $name]
+        if {$name eq "pin_tracks" || [llength $value] == 1} {
+            lappend arguments -rd $name=$value
+        }
+    }
+    set rules [template_check::kit_rules $kit]
+    foreach name $kit_names {
+        if {![dict exists $rules $name]} {
+            error "kit $kit has no rule value $name"
+        }
+        lappend arguments -rd [string tolower $name]=[dict get $rules $name]
+    }
+    return $arguments
+}
+
+# run a deck script in KLayout on GDS files; returns the cells that it names in its index
+proc deck::run_klayout {title script arguments gds_files cells out} {
+    variable here
+    if {[llength $gds_files] == 0} {
+        error "no GDS file given"
+    }
+    foreach path $gds_files {
+        if {![file readable $path]} {
+            error "GDS file $path is missing"
+        }
+    }
+    file mkdir $out
+    set index [file join $out [file rootname [file tail [lindex $gds_files 0]]].cells]
+    file delete -force $index
+
+    # run KLayout in batch mode
+    set command [list klayout -b -r [file join $here $script] {*}$arguments \
+        -rd gds=[join $gds_files |] -rd cells=$cells -rd out=$out -rd index=$index]
+    if {[catch {exec {*}$command 2>@1} output]} {
+        if {![regexp "$title: (\[^\\n\]*?)(?: ERROR:|\\n|$)" $output -> reason]} {
+            set reason [lindex [lsearch -all -inline -regexp [split $output \n] ERROR] 0]
+        }
+        error "KLayout stopped: $reason"
+    }
+
+    # the cells that the deck checked
+    if {![file readable $index]} {
+        error "the deck wrote no cell index $index"
+    }
+    set in [open $index]
+    set names [split [string trim [read $in]] \n]
+    close $in
+    if {[llength $names] == 0 || [lindex $names 0] eq ""} {
+        error "the deck checked no cell"
+    }
+    return $names
+}
+
+# read a whole text file
+proc deck::read_text {path what} {
+    if {![file readable $path]} {
+        error "$what $path is missing"
+    }
+    set in [open $path]
+    set text [read $in]
+    close $in
+    return $text
+}
+
+# parse -option value pairs into the given defaults; -gds may repeat
+proc deck::options {arguments defaults usage} {
+    set options $defaults
+    if {[llength $arguments] % 2} {
+        error $usage
+    }
+    foreach {option value} $arguments {
+        set name [string range $option 1 end]
+        if {![string match -* $option] || ![dict exists $options $name]} {
+            error $usage
+        }
+        if {$name eq "gds"} {
+            dict lappend options gds $value
+        } else {
+            dict set options $name $value
+        }
+    }
+    return $options
+}
+
+# compare a section of markdown with the section of a committed file that has the same
+# heading; returns the lines that differ
+proc deck::compare_section {path section} {
+    set text [read_text $path report]
+    set made [split [string trimright $section] \n]
+    set heading [lindex $made 0]
+    set start [string first "\n$heading\n" $text]
+    if {$start < 0} {
+        error "the committed report $path has no section \"$heading\""
+    }
+    incr start
+    set end [string first "\n## " $text [expr {$start + 1}]]
+    if {$end < 0} {
+        set end [string length $text]
+    }
+    set committed [split [string trimright [string range $text $start [expr {$end - 1}]]] \n]
+    set differences {}
+    set count [expr {max([llength $committed], [llength $made])}]
+    for {set line 0} {$line < $count} {incr line} {
+        if {[lindex $committed $line] ne [lindex $made $line]} {
+            lappend differences "line [expr {$line + 1}]: committed \"[lindex $committed $line]\", made \"[lindex $made $line]\""
+        }
+    }
+    return $differences
+}

@@ -36,3 +36,16 @@ Cells with markers, by rule:
 - diffusion: sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dfrbpq_2, sg13g2_dlhq_1, sg13g2_dlhr_1, sg13g2_dllr_1, sg13g2_dllrq_1, sg13g2_ebufn_2, sg13g2_ebufn_8, sg13g2_fill_1, sg13g2_fill_2, sg13g2_fill_4, sg13g2_fill_8, sg13g2_lgcp_1, sg13g2_sdfbbp_1, sg13g2_sdfrbp_1, sg13g2_sdfrbp_2, sg13g2_sdfrbpq_1, sg13g2_sdfrbpq_2, sg13g2_sighold, sg13g2_slgcp_1, sg13g2_tiehi, sg13g2_tielo
 - metal1_keepout: sg13g2_nor3_2
 - pins: every cell but sg13g2_decap_4, sg13g2_decap_8, sg13g2_fill_1, sg13g2_fill_2, sg13g2_fill_4, sg13g2_fill_8
+
+## Porosity
+
+Made by `tclsh decks/porosity.tcl -template template/sg13g2_stdcell.tcl -gds $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds -out build/decks/kit/porosity`.
+
+| Cell | Area (um2) | Metal2-free area | Tracks | Free tracks | Free-track fraction | At least 0.75 |
+|---|---|---|---|---|---|---|
+| sg13g2_sdfbbp_1 | 63.504 | 0.980 | 35 | 21 | 0.600 | no |
+
+The other 83 cells have no Metal2, so their Metal2-free area and free-track
+fraction are both 1.000.
+
+Over the 84 cells, 0.999 of the cell area is free of Metal2, and the least porous cell is sg13g2_sdfbbp_1 with a free-track fraction of 0.600. Cell Libraries for Pass-Transistor Logic and Application Examples (section 4.2, Table 5) reports 0.32 of the area over its CMOS cells and 0.13 over its transmission-gate cells as routable in Metal2.
