@@ -119,15 +119,29 @@ build/decks/porosity/evtrak.md: $(GDS) $(POROSITY_DECK)
 	@cp build/log/decks/porosity.log $@
 	@grep -E "least porous|picture" $@
 
-decks: $(ALL_CELLS:%=build/decks/template/%.txt) build/decks/porosity/evtrak.md
+# pin-access deck, OpenROAD on per-track copies of every own cell, failing on a pin with
+# fewer than two tracks
+PIN_ACCESS_DECK := decks/pin_access.tcl decks/pin_access_picture.rb decks/picture.rb decks/deck.tcl \
+	template/check.tcl template/template.tcl
+
+build/decks/pin_access/evtrak.txt: $(LEF) $(GDS) build/template/evt_site.lef $(PIN_ACCESS_DECK)
+	@mkdir -p build/log/decks
+	@tclsh decks/pin_access.tcl -lef build/template/evt_site.lef $(LEF:%=-lef %) $(GDS:%=-gds %) \
+		-out build/decks/pin_access -jobs 2 -picture build/decks/pin_access/evtrak.png \
+		>build/log/decks/pin_access.log 2>&1 || { cat build/log/decks/pin_access.log; exit 1; }
+	@cp build/log/decks/pin_access.log $@
+	@grep "pin access deck" $@
+
+decks: $(ALL_CELLS:%=build/decks/template/%.txt) build/decks/porosity/evtrak.md build/decks/pin_access/evtrak.txt
 
 # the porosity table of the own library, committed as reports/porosity.md
 porosity-report: $(GDS)
 	$(POROSITY) -report reports/porosity.md
 
 # the decks on the kit's library, with its own template description
+KIT_JOBS ?= 6
 kit-report:
-	tclsh decks/kit_report.tcl -out reports/kit_library.md
+	tclsh decks/kit_report.tcl -out reports/kit_library.md -jobs $(KIT_JOBS)
 
 # own cells against their nearest kit cells, outside make all
 COMPARE_CORNERS := typ_1p20V_25C slow_1p08V_m40C

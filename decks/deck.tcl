@@ -76,7 +76,21 @@ proc deck::read_text {path what} {
     return $text
 }
 
-# parse -option value pairs into the given defaults; -gds may repeat
+# template numbers that a Tcl deck reads, each checked to be a number
+proc deck::template_numbers {template_path names} {
+    set values [template_check::template_values $template_path]
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            error "template file $template_path has no number $name"
+        }
+        if {![string is double -strict [dict get $values $name]]} {
+            error "template number $name is not a number: [dict get $values $name]"
+        }
+    }
+    return $values
+}
+
+# parse -option value pairs into the given defaults; -gds and -lef may repeat
 proc deck::options {arguments defaults usage} {
     set options $defaults
     if {[llength $arguments] % 2} {
@@ -87,8 +101,8 @@ proc deck::options {arguments defaults usage} {
         if {![string match -* $option] || ![dict exists $options $name]} {
             error $usage
         }
-        if {$name eq "gds"} {
-            dict lappend options gds $value
+        if {$name in {gds lef}} {
+            dict lappend options $name $value
         } else {
             dict set options $name $value
         }

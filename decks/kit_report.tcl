@@ -2,6 +2,7 @@
 
 source [file join [file dirname [file normalize [info script]]] template.tcl]
 source [file join [file dirname [file normalize [info script]]] porosity.tcl]
+source [file join [file dirname [file normalize [info script]]] pin_access.tcl]
 
 namespace eval kit_report {
     variable root [file dirname $::deck::here]
@@ -134,9 +135,27 @@ proc kit_report::porosity_section {kit} {
     return [porosity::section $reports $command 1]
 }
 
-# the sections that a run makes now, in report order
-proc kit_report::sections {kit} {
-    return [list template [template_section [template_run $kit]] porosity [porosity_section $kit]]
+# the pin-access section, with the kit's own Metal2 grid; it takes minutes
+proc kit_report::pin_access_section {kit jobs} {
+    variable root
+    variable description
+    variable gds
+    variable out
+    set lef [string map {/gds/ /lef/ .gds .lef} $gds]
+    set run [pin_access::run [file join $root $description] $kit \
+        [list [file join $::env(PDK_ROOT) [string map [list ihp-sg13g2 $kit] $lef]]] "" \
+        [file join $root $out pin_access] $jobs]
+    set command "tclsh decks/pin_access.tcl -template $description -lef \$PDK_ROOT/$lef -out $out/pin_access -jobs $jobs"
+    return [pin_access::section [lindex $run 0] [lindex $run 1] $command]
+}
+
+# the sections that a run makes now, in report order; the slow ones only when asked
+proc kit_report::sections {kit jobs slow} {
+    set sections [list template [template_section [template_run $kit]] porosity [porosity_section $kit]]
+    if {$slow} {
+        lappend sections pin_access [pin_access_section $kit $jobs]
+    }
+    return $sections
 }
 
 proc kit_report::document {sections} {
@@ -163,25 +182,20 @@ proc kit_report::compare {path sections} {
 }
 
 proc kit_report::main {arguments} {
-    set kit ihp-sg13g2
-    set output ""
-    set check ""
-    foreach {option value} $arguments {
-        switch -- $option {
-            -kit    { set kit $value }
-            -out    { set output $value }
-            -check  { set check $value }
-            default {
-                puts stderr "usage: kit_report.tcl ?-kit NAME? (-out FILE | -check FILE)"
-                return 1
-            }
-        }
+    set usage "usage: kit_report.tcl ?-kit NAME? ?-jobs N? (-out FILE | -check FILE)"
+    if {[catch {deck::options $arguments [dict create kit ihp-sg13g2 out "" check "" jobs 6] $usage} options]} {
+        puts stderr $options
+        return 1
     }
+    dict with options {}
+    set output $out
     if {($output eq "") == ($check eq "")} {
         puts stderr "kit report: give one of -out and -check"
         return 1
     }
-    if {[catch {sections $kit} sections]} {
+
+    # the check repeats the runs that take seconds
+    if {[catch {sections $kit $jobs [expr {$output ne ""}]} sections]} {
         puts stderr "kit report: $sections"
         return 1
     }

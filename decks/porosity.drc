@@ -79,49 +79,14 @@ $gds.split("|").each do |path|
 end
 File.write($index, measured.map { |cell, width, tracks| cell.name }.join("\n") + "\n")
 
-# draw the cells side by side with their blocked tracks in red and free tracks in green
+# draw the cells with their blocked tracks in red and free tracks in green
 if $picture && !$picture.empty?
-  picture = RBA::Layout.new
-  picture.dbu = 0.001
-  top = picture.create_cell("porosity")
-  blocked_layer = picture.layer(1000, 0)
-  free_layer = picture.layer(1001, 0)
-  name_layer = picture.layer(1002, 0)
-  # rows of at most 40 um, from the top down
-  x = 0.0
-  y = 0.0
-  gap = 1.0
-  measured.each do |cell, width, tracks|
-    if x > 0 && x + width > 40.0
-      x = 0.0
-      y -= height + 2.5
+  load File.join(File.dirname(__FILE__), "picture.rb")
+  entries = measured.map do |cell, width, tracks|
+    marks = tracks.map do |x, state|
+      [x - 0.05, -0.3, x + 0.05, height + 0.3, state == "blocked" ? "bad" : "good"]
     end
-    copy = picture.create_cell(cell.name)
-    copy.copy_tree(cell)
-    top.insert(RBA::DCellInstArray.new(copy.cell_index, RBA::DTrans.new(x, y)))
-    tracks.each do |track, state|
-      layer = state == "blocked" ? blocked_layer : free_layer
-      top.shapes(layer).insert(RBA::DBox.new(x + track - 0.05, y - 0.3, x + track + 0.05, y + height + 0.3))
-    end
-    top.shapes(name_layer).insert(RBA::DText.new(cell.name, RBA::DTrans.new(x, y - 0.8)))
-    x += width + gap
+    [cell, width, marks]
   end
-
-  view = RBA::LayoutView.new
-  view.show_layout(picture, false)
-  view.clear_layers
-  [[189, 4, 0xffffff, 1], [8, 0, 0x4060c0, 5], [10, 0, 0xffc000, 0], [10, 2, 0xffc000, 0],
-   [1001, 0, 0x20c040, 0], [1000, 0, 0xff2020, 0], [1002, 0, 0xffffff, 1]].each do |layer, datatype, color, pattern|
-    node = RBA::LayerPropertiesNode.new
-    node.source = "#{layer}/#{datatype}@1"
-    node.fill_color = color
-    node.frame_color = color
-    node.dither_pattern = pattern
-    view.insert_layer(view.end_layers, node)
-  end
-  view.max_hier
-  view.zoom_fit
-  extent = top.dbbox
-  scale = 1600.0 / [extent.width, 1.0].max
-  view.save_image($picture, 1600, (extent.height * scale).round.clamp(200, 4000))
+  library_picture($picture, entries, height)
 end

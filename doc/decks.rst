@@ -212,3 +212,81 @@ free-track fraction of 0.00. The limit pairs are strapped fillers drawn by
 ``tests/cases/porosity_draw.tcl``: a strap that ends exactly 0.31 from the
 second track leaves 0.75 of the tracks free, and the same strap 0.005 wider
 leaves 0.50.
+
+Pin access
+----------
+
+``decks/pin_access.tcl`` is a Tcl driver of OpenROAD that finds which Metal2
+tracks reach each signal pin with a legal Via1. A track reaches a pin only when
+two methods agree on it.
+
+- **Enclosure.** A 0.19 Via1 at the track's x fits inside the pin's own Metal1
+  in the LEF, with 0.01 of side and 0.05 of end enclosure (V1.c, V1.c1), with its
+  ends along x or along y and anywhere along the track.
+- **OpenROAD.** ``pin_access`` finds an access point on that track in the
+  cell's own surroundings.
+
+OpenROAD alone is not enough, because it counts a via as legal when the via's
+own Metal1 pad, added as routing, is clean. It would pass a pin cut 0.005
+short of its track, and it skips the LEF58 enclosure rules of the kit's cut
+layers (its warning DRT-0349). The enclosure alone is not enough either,
+because it does not see the cell's other shapes, such as Metal2 beside the
+via's pad.
+
+For each pin the driver takes the tracks whose x lies over the pin's Metal1 in
+the LEF, on the grid of the template description (x = ``m2_offset`` + j
+``site``). For each such track it writes a copy of the cell's macro with Metal2
+obstructions 0.20 wide (Mn.a) over every other track position that touches the
+cell, the edge margins included, so that a Via1 fits only within 0.07 of the
+free track. It places one instance of each copy on the site grid, connects only
+that pin, and runs ``pin_access`` once for all copies of a cell. OpenROAD logs
+``[ERROR DRT-0073] No access point for INST/PIN (MASTER)`` for each copy that
+it cannot reach and then stops, so the driver runs a second pass with the
+copies that were not named. That pass must finish without an error and give
+each pin a preferred access point within 0.07 of its track. Any other error,
+a line of the log that the driver does not know, or a missing point stops the
+deck. One OpenROAD job runs per cell, ``-jobs`` at a time, each in its own
+folder under the output folder.
+
+.. code-block:: sh
+
+   tclsh decks/pin_access.tcl -lef build/template/evt_site.lef -lef build/lef/evt_inv_1.lef -out build/decks/pin_access
+   tclsh decks/pin_access.tcl -template template/sg13g2_stdcell.tcl -lef $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef -out build/kit -jobs 6
+
+The LEF files must define the site that the cells name. The driver prints a
+line per pin with the tracks that reach it, ``pass`` with two or more and
+``fail`` otherwise, and a line per missed track that says which method missed
+(``enclosure``, ``openroad`` or ``both``), for example::
+
+   pass evt_nsel_1/Y             2 tracks: 3.120 3.600
+        miss evt_nsel_1/Y track 2.640: enclosure
+
+Then it prints the number of pins, the pins per number of reaching tracks, the
+misses per method and the cells without a signal pin, which are not judged.
+It exits with 1 when a pin reaches fewer than two tracks. ``-gds`` files and
+``-picture`` add a PNG of the cells, with a green strip over each pin at each
+track that reaches it and a red strip where a track over the pin misses.
+
+.. image:: images/pin_access.png
+   :alt: evt_inv_1, evt_tgsel_1, evt_nsel_1 and evt_ebufn_1 with the tracks that reach their pins
+
+The picture above was written by ``make`` (``build/decks/pin_access/evtrak.png``).
+The red strip is Y of ``evt_nsel_1`` at x = 2.64, where OpenROAD reaches a
+0.16 bar of the pin but a Via1 does not fit inside it. Y still reaches two
+other tracks.
+
+``make`` and ``make check`` run the deck on the own library and fail on a pin
+with fewer than two tracks. ``make kit-report`` runs it on the kit's cells with
+the kit's description, whose Metal2 grid has pitch 0.48 from x = 0 as in the
+kit's technology LEF, and writes its section of ``reports/kit_library.md``.
+That run takes tens of minutes, so ``make check`` does not repeat it.
+
+The fault ``pin_shrunk`` of ``signoff/evtrak.toml`` shrinks pin A of
+``evt_inv_1`` by 0.005 at its first track, and the deck must report
+``fail evt_inv_1/A``. The limit cells are in ``tests/cases/pin_access_cells.lef``:
+a pin with exactly the end enclosure at its first track, the same pin 0.005
+short (the enclosure misses), and the same pin beside Metal2 of the cell
+(OpenROAD misses). Metal1 of another net too close to a pin that holds the via
+is seen by neither method, because the via's pad then adds no metal; that case
+is a listed miss in ``tests/misses/pin_access.test``, and the kit's DRC finds
+the crowding in the cell itself.

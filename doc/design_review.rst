@@ -439,3 +439,64 @@ that failed.
        gives the driven figures.
      - test ``driven-2.1`` and the listed miss ``miss-driven-1.1``, which
        fails
+
+Review of the deck plan
+-----------------------
+
+These rows come from the reading of the deck plan before the decks were
+written, with the template numbers, the cell LEFs and the kit's rule values at
+hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - Pin A of ``evt_inv_1`` cut 0.005 short of its first track keeps 0.045
+       of Via1 end enclosure, yet OpenROAD places a via there, because the
+       via's own Metal1 pad makes up the difference. With OpenROAD as the pass
+       mark a shrunk pin passes.
+     - high
+     - A track reaches a pin only when the Via1 fits inside the pin's own
+       Metal1 with its enclosure and OpenROAD also finds an access point on
+       it; the deck prints which method missed.
+     - pin-access tests ``pin_access-1.0`` and ``pin_access-1.1`` (exact end
+       enclosure against 0.005 short, the enclosure missing while OpenROAD
+       reaches), ``pin_access-2.0`` to ``2.5``; fault ``pin_shrunk`` on the
+       deck (``signoff run signoff/evtrak.toml``, check ``faults``)
+   * - 19
+     - KLayout's default SPICE reader turns the X calls of the kit's devices
+       into empty subcircuits, so a restoration rule read that way passes
+       anything.
+     - high
+     - The restoration deck reads every netlist through its own delegate.
+     - pending (``release1:deck:restoration``)
+   * - 20
+     - The inner net of a tie cell reaches only VSS, so a rule on every path
+       to a source flags it vacuously.
+     - medium
+     - Only nets with a path to VDD or a data input are judged.
+     - pending (``release1:pair:restoration``)
+   * - 21
+     - Kit pins judged on the project's site-centre Metal2 grid: A and Y of
+       ``sg13g2_inv_1`` lie under no track, though the kit's technology LEF
+       puts Metal2 at pitch 0.48 from x = 0.
+     - medium
+     - The kit's template description (``template/sg13g2_stdcell.tcl``)
+       carries its own Metal2 grid, and the porosity and pin-access decks
+       read the grid from the description.
+     - pin-access test ``pin_access-3.0`` (both grids) and the kit run of
+       ``make kit-report`` (``reports/kit_library.md``, Pin access), where A
+       and Y of ``sg13g2_inv_1`` each reach one track; the kit's porosity run
+       in ``make check``
+   * - 22
+     - The n-diffusion fault on ``evt_nmux4_1``, which is drawn after the
+       decks, would leave the abutment deck without its fault.
+     - medium
+     - The fault is planted first on ``evt_nsel_1``.
+     - pending (``release1:fault:nmos_diffusion_at_edge``)
