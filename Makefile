@@ -132,7 +132,31 @@ build/decks/pin_access/evtrak.txt: $(LEF) $(GDS) build/template/evt_site.lef $(P
 	@cp build/log/decks/pin_access.log $@
 	@grep "pin access deck" $@
 
-decks: $(ALL_CELLS:%=build/decks/template/%.txt) build/decks/porosity/evtrak.md build/decks/pin_access/evtrak.txt
+# restoration rule on every schematic and extracted netlist, and on the block flattened
+# through the schematics, failing on any finding
+RESTORATION_DECK := decks/restoration.lvs decks/restoration.tcl decks/deck.tcl
+RESTORATION := tclsh decks/restoration.tcl $(LEF:%=-lef %)
+SCHEMATICS := $(ALL_CELLS:%=cells/%.spice)
+
+build/decks/restoration/cells.txt: $(SCHEMATICS) $(EXTRACTED) $(LEF) $(RESTORATION_DECK)
+	@mkdir -p build/log/decks
+	@status=0; { \
+		echo "schematics:"; $(RESTORATION) $(SCHEMATICS:%=-netlist %) -out build/decks/restoration/schematic || status=1; \
+		echo "extracted:"; $(RESTORATION) $(EXTRACTED:%=-netlist %) -out build/decks/restoration/extracted || status=1; \
+	} >build/log/decks/restoration.log 2>&1; \
+	if [ $$status -ne 0 ]; then cat build/log/decks/restoration.log; exit 1; fi
+	@cp build/log/decks/restoration.log $@
+	@grep "restoration rule" $@
+
+build/decks/restoration/block.txt: $(BLOCK)/muxrow.v $(SCHEMATICS) $(LEF) $(RESTORATION_DECK)
+	@mkdir -p build/log/decks
+	@$(RESTORATION) $(SCHEMATICS:%=-netlist %) -block $(BLOCK)/muxrow.v -out build/decks/restoration/block \
+		>build/log/decks/restoration_block.log 2>&1 || { cat build/log/decks/restoration_block.log; exit 1; }
+	@cp build/log/decks/restoration_block.log $@
+	@grep "restoration rule" $@
+
+decks: $(ALL_CELLS:%=build/decks/template/%.txt) build/decks/porosity/evtrak.md build/decks/pin_access/evtrak.txt \
+	build/decks/restoration/cells.txt build/decks/restoration/block.txt
 
 # the porosity table of the own library, committed as reports/porosity.md
 porosity-report: $(GDS)

@@ -90,7 +90,7 @@ proc deck::template_numbers {template_path names} {
     return $values
 }
 
-# parse -option value pairs into the given defaults; -gds and -lef may repeat
+# parse -option value pairs into the given defaults; -gds, -lef and -netlist may repeat
 proc deck::options {arguments defaults usage} {
     set options $defaults
     if {[llength $arguments] % 2} {
@@ -101,7 +101,7 @@ proc deck::options {arguments defaults usage} {
         if {![string match -* $option] || ![dict exists $options $name]} {
             error $usage
         }
-        if {$name in {gds lef}} {
+        if {$name in {gds lef netlist}} {
             dict lappend options $name $value
         } else {
             dict set options $name $value

@@ -3,6 +3,7 @@
 source [file join [file dirname [file normalize [info script]]] template.tcl]
 source [file join [file dirname [file normalize [info script]]] porosity.tcl]
 source [file join [file dirname [file normalize [info script]]] pin_access.tcl]
+source [file join [file dirname [file normalize [info script]]] restoration.tcl]
 
 namespace eval kit_report {
     variable root [file dirname $::deck::here]
@@ -149,9 +150,23 @@ proc kit_report::pin_access_section {kit jobs} {
     return [pin_access::section [lindex $run 0] [lindex $run 1] $command]
 }
 
+# the restoration section, on the kit's spice view with the directions of its LEF
+proc kit_report::restoration_section {kit} {
+    variable root
+    variable gds
+    variable out
+    set spice [string map {/gds/ /spice/ .gds .spice} $gds]
+    set lef [string map {/gds/ /lef/ .gds .lef} $gds]
+    set results [restoration::run $kit [list [file join $::env(PDK_ROOT) [string map [list ihp-sg13g2 $kit] $spice]]] \
+        [list [file join $::env(PDK_ROOT) [string map [list ihp-sg13g2 $kit] $lef]]] "" [file join $root $out restoration]]
+    set command "tclsh decks/restoration.tcl -netlist \$PDK_ROOT/$spice -lef \$PDK_ROOT/$lef -out $out/restoration"
+    return [restoration::section $results $command {SG13G2_MUX2_1 SG13G2_EBUFN_2 SG13G2_TIEHI SG13G2_TIELO}]
+}
+
 # the sections that a run makes now, in report order; the slow ones only when asked
 proc kit_report::sections {kit jobs slow} {
-    set sections [list template [template_section [template_run $kit]] porosity [porosity_section $kit]]
+    set sections [list template [template_section [template_run $kit]] porosity [porosity_section $kit] \
+        restoration [restoration_section $kit]]
     if {$slow} {
         lappend sections pin_access [pin_access_section $kit $jobs]
     }

@@ -290,3 +290,60 @@ short (the enclosure misses), and the same pin beside Metal2 of the cell
 is seen by neither method, because the via's pad then adds no metal; that case
 is a listed miss in ``tests/misses/pin_access.test``, and the kit's DRC finds
 the crowding in the cell itself.
+
+Restoration
+-----------
+
+``decks/restoration.lvs`` is written in KLayout's LVS language and judges SPICE
+netlists: every net that is driven only through nMOS pass devices, and so rises
+only to VDD less a threshold, must end at the gate of an inverter that restores
+it with a pull-up pMOS. It runs on schematics, on the netlists that
+``signoff extract`` writes, on the kit's spice view and on a block flattened
+through its cell schematics.
+
+The deck reads every netlist through its own reader delegate, which turns the
+kit's devices into MOS4 devices (``sg13_lv_nmos``, ``sg13_lv_pmos``) and
+diodes (``dantenna``, ``dpantenna``), whether they are written as M lines or,
+as ``signoff extract`` and the kit's spice view write them, as X calls.
+KLayout's own reader would turn those calls into empty subcircuits without an
+error, so the deck stops on an X call of a subcircuit that no netlist defines,
+on an M line of another model, and on a subcircuit whose text holds device
+lines when none were read.
+
+For each net the deck follows channel paths that end at VDD, VSS and the
+cell's data inputs, leaving out every pMOS between the net itself and VDD (its
+pull-ups, whatever their gate). A net with no remaining path to VDD or a data
+input, such as a static CMOS output or the inner net of a tie cell, is not
+judged. A judged net needs restoring when every such path passes an nMOS
+device. Such a net may reach only the gates of one inverter, that inverter's
+output must gate a pull-up pMOS from VDD on the net, and every pull-up on the
+net must be gated by that output. A net that needs restoring and reaches no
+gate, such as an inner node of an nMOS stack or a first-level net of a
+two-level pass tree, passes. Data inputs come from the LEF (``DIRECTION
+INPUT``) or from ``*.PININFO`` lines, and a block's from the inputs of its
+Verilog module.
+
+.. code-block:: sh
+
+   tclsh decks/restoration.tcl -netlist cells/evt_nsel_1.spice -lef build/lef/evt_nsel_1.lef -out build/decks/nsel
+   tclsh decks/restoration.tcl -netlist cells/evt_inv_1.spice -netlist cells/evt_nsel_1.spice -lef build/lef/evt_inv_1.lef -lef build/lef/evt_nsel_1.lef -block build/block/muxrow.v -out build/decks/block
+
+The driver prints, per circuit, the nets that it judged, the nets that need
+restoring and the findings, and then each finding with the circuit, the net
+and the devices on its path to the nearest source::
+
+   finding: NSEL_NO_PULLUP NODE (path MN1 to A0): drives the inverter to Y but has no pull-up from VDD
+
+It exits with 1 on any finding. ``OUT/report.txt`` also lists the nets that
+need restoring. Names are in upper case, as KLayout reads them, and nets of a
+flattened block carry their instance path with a dot (``SELECT.NODE``).
+
+``make`` and ``make check`` run the rule on every schematic and every extracted
+netlist of the library and on ``muxrow`` flattened through the schematics, and
+fail on any finding. ``make kit-report`` runs it on the kit's spice view, and
+``make check`` compares that table with ``reports/kit_library.md``. The fault
+``pullup_removed_restoration`` of ``signoff/stress.toml`` takes the pull-up out
+of the schematic and the layout of ``evt_nsel_1`` together, extracts the cell
+again and must be found in the extracted netlist. The cases are SPICE netlists
+in ``tests/cases/restore_pass.spice`` and ``restore_fail.spice``, with two
+blocks in ``restore_block_tie.v`` and ``restore_block_no_pullup.v``.

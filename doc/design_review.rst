@@ -87,9 +87,12 @@ First review of the plan
      - Read net by net, the restoration rule fails the correct
        ``evt_nmux4_1`` and never checks the restored node.
      - medium
-     - The rule works on pass networks.
-     - pending (``release1:deck:restoration``); see also second review,
-       case 1
+     - The rule judges each net by its channel paths to VDD and the data
+       inputs; a net that needs restoring and reaches no gate passes.
+     - restoration tests ``restoration-1.NMUX4_LEVELS`` and
+       ``restoration-1.3`` (two levels of pass devices, the first-level nets
+       reach no gate and pass); ``restoration-2.NSEL_NO_PULLUP`` and
+       ``restoration-2.NSEL_NO_PULLUP_X`` (the restored node is judged)
    * - 8
      - Tabulating every select side state at three corners costs about 44
        minutes on two cores, so CI reaches 85 minutes.
@@ -164,8 +167,10 @@ Second review of the plan
      - The deck must stop a pass network at driven nets (cell data inputs and
        nets with their own pMOS drive), treat them as sources, and judge each
        remaining net by its own channels.
-     - pending (``release1:deck:restoration``), with pull-up-removed cases for
-       ``evt_nxor2_1`` and the block to be added with the deck
+     - The deck follows each net's paths to VDD and the data inputs through
+       the driving inverter, which gives the same verdict: tests
+       ``restoration-2.NXOR2_NO_PULLUP`` (the structure of ``evt_nxor2_1``)
+       and ``restoration-3.1`` (a block whose selector lost its pull-up)
    * - R2
      - Select arcs hold only the slowest side state without ``when``. In
        ``evt_nsel_1``, S falling waits for the select inverter and S rising
@@ -378,8 +383,10 @@ schematic decks at the five stress corners.
      - medium
      - A net needs restoring only when every channel path to VDD or a data
        input passes an nMOS device. Full-swing nets are just-inside cases.
-     - pending (``release1:deck:restoration``,
-       ``release1:pair:restoration``)
+     - restoration tests ``restoration-1.TG_NODE``,
+       ``restoration-1.TRISTATE`` and ``restoration-4.0`` (the kit's
+       mux2_1, ebufn_2 and tielo; net6 of mux2_1 is not among the nets that
+       need restoring)
 
 Review of the restored nMOS selector
 ------------------------------------
@@ -428,8 +435,8 @@ that failed.
      - It is a case for the restoration rule, whose just-past cases include a
        pull-up tied on and one gated by S (row 23). No locked stress row
        bounds static current.
-     - pending (``release1:deck:restoration``,
-       ``release1:pair:restoration``)
+     - restoration tests ``restoration-2.NSEL_PULLUP_TIED`` and
+       ``restoration-2.NSEL_PULLUP_ON_S``
    * - N3
      - With ``evt_inv_1`` on A0 and A1 the fast select edges of
        ``evt_nsel_1`` take 11% to 14% longer than the tables at both slow
@@ -475,13 +482,18 @@ hand.
        anything.
      - high
      - The restoration deck reads every netlist through its own delegate.
-     - pending (``release1:deck:restoration``)
+     - restoration tests ``restoration-2.NSEL_NO_PULLUP_X`` (X calls),
+       ``restoration-5.0`` to ``5.2`` (unknown model, undefined subcircuit,
+       garbled netlist); fault ``pullup_removed_restoration`` found in the
+       extracted netlist (``signoff run signoff/stress.toml``)
    * - 20
      - The inner net of a tie cell reaches only VSS, so a rule on every path
        to a source flags it vacuously.
      - medium
      - Only nets with a path to VDD or a data input are judged.
-     - pending (``release1:pair:restoration``)
+     - restoration tests ``restoration-1.2`` (tie cells), ``restoration-3.0``
+       (a block with a tie cell on a select input) and ``restoration-4.0``
+       (the kit's tiehi and tielo)
    * - 21
      - Kit pins judged on the project's site-centre Metal2 grid: A and Y of
        ``sg13g2_inv_1`` lie under no track, though the kit's technology LEF
@@ -500,3 +512,15 @@ hand.
      - medium
      - The fault is planted first on ``evt_nsel_1``.
      - pending (``release1:fault:nmos_diffusion_at_edge``)
+   * - 23
+     - ``evt_nsel_1`` with its pull-up gated by S, or with its gate tied to
+       VSS, passes a rule that leaves out only the pull-up gated by the
+       net's own inverter.
+     - high
+     - Every pMOS between the net and VDD is left out of the paths, and every
+       pull-up on a net that needs restoring must be gated by its inverter's
+       output.
+     - restoration tests ``restoration-2.NSEL_PULLUP_ON_S`` and
+       ``restoration-2.NSEL_PULLUP_TIED``; ``restoration-4.1`` (275 nets
+       judged and 123 that need restoring on the kit's spice view, the
+       figures of the held-out reference)

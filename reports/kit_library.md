@@ -50,6 +50,25 @@ fraction are both 1.000.
 
 Over the 84 cells, 0.999 of the cell area is free of Metal2, and the least porous cell is sg13g2_sdfbbp_1 with a free-track fraction of 0.600. Cell Libraries for Pass-Transistor Logic and Application Examples (section 4.2, Table 5) reports 0.32 of the area over its CMOS cells and 0.13 over its transmission-gate cells as routable in Metal2.
 
+## Restoration
+
+Made by `tclsh decks/restoration.tcl -netlist $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice -lef $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef -out build/decks/kit/restoration`.
+
+| Circuits | Nets judged | Nets that need restoring | Findings |
+|---|---|---|---|
+| 80 | 275 | 123 | 0 |
+
+| Circuit | Nets judged | Nets that need restoring | Findings |
+|---|---|---|---|
+| SG13G2_EBUFN_2 | 2 | NET4 | 0 |
+| SG13G2_MUX2_1 | 5 | NET1, NET3 | 0 |
+| SG13G2_TIEHI | 0 |  | 0 |
+| SG13G2_TIELO | 0 |  | 0 |
+
+Findings:
+
+- none
+
 ## Pin access
 
 Made by `tclsh decks/pin_access.tcl -template template/sg13g2_stdcell.tcl -lef $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef -out build/decks/kit/pin_access -jobs 6`. It judged 283 signal pins of 78 cells; 6 cells have no signal pin and were not judged.
