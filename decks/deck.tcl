@@ -135,3 +135,23 @@ proc deck::compare_section {path section} {
     }
     return $differences
 }
+
+# markdown bullets of some items, or a single "none"
+proc deck::bullets {items} {
+    if {[llength $items] == 0} {
+        return [list "- none"]
+    }
+    return [lmap item $items {set item "- $item"}]
+}
+
+# print the differences between a run and a committed report; returns 1 when there are any
+proc deck::print_differences {title differences path target} {
+    foreach line $differences {
+        puts "$title: $line"
+    }
+    if {[llength $differences] > 0} {
+        puts "$title: the run differs from $path; run make $target and commit it"
+        return 1
+    }
+    return 0
+}

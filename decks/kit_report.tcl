@@ -225,11 +225,7 @@ proc kit_report::main {arguments} {
         puts stderr "kit report: $differences"
         return 1
     }
-    foreach line $differences {
-        puts "kit report: $line"
-    }
-    if {[llength $differences] > 0} {
-        puts "kit report: the kit run differs from $check; run make kit-report and commit it"
+    if {[deck::print_differences "kit report" $differences $check kit-report]} {
         return 1
     }
     puts "kit report: the kit run matches $check"

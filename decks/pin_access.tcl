@@ -687,13 +687,7 @@ proc pin_access::section {results skipped command} {
             lappend lines "- $cell: [join $short {, }]"
         }
     }
-    lappend lines "" "Tracks where the two methods differ:" ""
-    if {[llength $differ] == 0} {
-        lappend lines "- none"
-    }
-    foreach line $differ {
-        lappend lines "- $line"
-    }
+    lappend lines "" "Tracks where the two methods differ:" "" {*}[deck::bullets $differ]
     return [join $lines \n]
 }
 

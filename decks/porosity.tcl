@@ -184,13 +184,7 @@ proc porosity::main {arguments} {
             puts stderr "porosity deck: $differences"
             return 1
         }
-        foreach line $differences {
-            puts "porosity deck: $line"
-        }
-        if {[llength $differences] > 0} {
-            puts "porosity deck: the run differs from $check; run make porosity-report and commit it"
-            set status 1
-        }
+        set status [deck::print_differences "porosity deck" $differences $check porosity-report]
     }
     foreach line [failures $reports] {
         puts "porosity deck: below $porosity::pass_mark: $line"

@@ -268,13 +268,7 @@ proc restoration::section {results command shown} {
             lappend lines "| $circuit | [dict get $result judged] | [join [dict get $result needs] {, }] | [llength [dict get $result findings]] |"
         }
     }
-    lappend lines "" "Findings:" ""
-    if {[llength $findings] == 0} {
-        lappend lines "- none"
-    }
-    foreach finding $findings {
-        lappend lines "- $finding"
-    }
+    lappend lines "" "Findings:" "" {*}[deck::bullets $findings]
     return [join $lines \n]
 }
 
