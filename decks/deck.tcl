@@ -155,3 +155,20 @@ proc deck::print_differences {title differences path target} {
     }
     return 0
 }
+
+# run shell commands, at most jobs at a time; each writes its output to its log and its
+# exit code to its log with .rc appended
+proc deck::run_jobs {commands jobs} {
+    set waiting $commands
+    set running {}
+    while {[llength $waiting] > 0 || [llength $running] > 0} {
+        while {[llength $running] < $jobs && [llength $waiting] > 0} {
+            set waiting [lassign $waiting command log]
+            file delete -force $log.rc
+            exec sh -c "( $command ) >[list $log] 2>&1; echo \$? >[list $log.rc]" &
+            lappend running $log
+        }
+        after 100
+        set running [lmap log $running {expr {[file exists $log.rc] && [file size $log.rc] > 0 ? [continue] : $log}}]
+    }
+}

@@ -321,23 +321,6 @@ proc pin_access::on_track {point track} {
     return [expr {abs($point - $track) <= round($track_tolerance * 1000)}]
 }
 
-# run shell commands, at most jobs at a time; each writes its output to its log and its
-# exit code to its log with .rc appended
-proc pin_access::run_jobs {commands jobs} {
-    set waiting $commands
-    set running {}
-    while {[llength $waiting] > 0 || [llength $running] > 0} {
-        while {[llength $running] < $jobs && [llength $waiting] > 0} {
-            set waiting [lassign $waiting command log]
-            file delete -force $log.rc
-            exec sh -c "$command >[list $log] 2>&1; echo \$? >[list $log.rc]" &
-            lappend running $log
-        }
-        after 100
-        set running [lmap log $running {expr {[file exists $log.rc] && [file size $log.rc] > 0 ? [continue] : $log}}]
-    }
-}
-
 # the copies of one cell: copy -> dict cell pin x enclosure text width
 proc pin_access::cell_copies {cell macro values width_m2} {
     set copies [dict create]
@@ -456,7 +439,7 @@ proc pin_access::run {template_path kit lefs cells out jobs} {
             lappend commands [write_pass $folder $own [dict keys $own] $readers $sites $values] [file join $folder run.log]
         }
     }
-    run_jobs $commands $jobs
+    deck::run_jobs $commands $jobs
 
     # second pass over the copies that the first did not name
     set commands {}
@@ -474,7 +457,7 @@ proc pin_access::run {template_path kit lefs cells out jobs} {
             lappend commands [write_pass $folder $own $rest $readers $sites $values] [file join $folder run.log]
         }
     }
-    run_jobs $commands $jobs
+    deck::run_jobs $commands $jobs
 
     # points of the second pass, within the tolerance of each copy's track
     set results [dict create]

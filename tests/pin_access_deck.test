@@ -116,15 +116,15 @@ test pin_access-4.1 {a cell without signal pins fails} -body {
 } -result {1 1}
 
 test pin_access-4.2 {a log with an unread line fails} -body {
-    pin_access::read_log [tcltest::viewFile [file join $root tests cases pin_access_unread.log]]
+    pin_access::read_log [tcltest::viewFile [file join $root tests cases pin_access_unread_log.txt]]
 } -returnCodes error -match glob -result {*unread line*Segmentation fault*}
 
 test pin_access-4.3 {a log with an unknown error fails} -body {
-    pin_access::read_log [tcltest::viewFile [file join $root tests cases pin_access_unknown_error.log]]
+    pin_access::read_log [tcltest::viewFile [file join $root tests cases pin_access_unknown_error_log.txt]]
 } -returnCodes error -match glob -result {*unread line*DRT-0000*}
 
 test pin_access-4.4 {a log that names pins without access reads} -body {
-    set result [pin_access::read_log [tcltest::viewFile [file join $root tests cases pin_access_misses.log]]]
+    set result [pin_access::read_log [tcltest::viewFile [file join $root tests cases pin_access_misses_log.txt]]]
     list [dict get $result misses] [dict get $result stopped] [dict get $result finished]
 } -result {{{c0 A pa_short__A__240} {c2 Y pa_short__Y__1200}} 1 0}
 
