@@ -155,8 +155,20 @@ build/decks/restoration/block.txt: $(BLOCK)/muxrow.v $(SCHEMATICS) $(LEF) $(REST
 	@cp build/log/decks/restoration_block.log $@
 	@grep "restoration rule" $@
 
+# abutment deck on every ordered pair of the row cells in every flip, side by side and
+# across both rails, with the kit's DRC deck and the junction rules; fails on any marker
+ABUTMENT_DECK := decks/abutment.tcl decks/abutment/build.py decks/abutment/attribute.py \
+	decks/abutment/junctions.drc decks/deck.tcl template/check.tcl template/template.tcl
+
+build/decks/abutment/evtrak.txt: $(GDS) $(ABUTMENT_DECK)
+	@mkdir -p build/log/decks
+	@tclsh decks/abutment.tcl $(GDS:%=-gds %) -cells "$(ALL_CELLS)" -tap evt_tap -out build/decks/abutment -jobs 2 \
+		>build/log/decks/abutment.log 2>&1 || { cat build/log/decks/abutment.log; exit 1; }
+	@cp build/log/decks/abutment.log $@
+	@cat $@
+
 decks: $(ALL_CELLS:%=build/decks/template/%.txt) build/decks/porosity/evtrak.md build/decks/pin_access/evtrak.txt \
-	build/decks/restoration/cells.txt build/decks/restoration/block.txt
+	build/decks/restoration/cells.txt build/decks/restoration/block.txt build/decks/abutment/evtrak.txt
 
 # the porosity table of the own library, committed as reports/porosity.md
 porosity-report: $(GDS)

@@ -4,6 +4,7 @@ source [file join [file dirname [file normalize [info script]]] template.tcl]
 source [file join [file dirname [file normalize [info script]]] porosity.tcl]
 source [file join [file dirname [file normalize [info script]]] pin_access.tcl]
 source [file join [file dirname [file normalize [info script]]] restoration.tcl]
+source [file join [file dirname [file normalize [info script]]] abutment.tcl]
 
 namespace eval kit_report {
     variable root [file dirname $::deck::here]
@@ -163,12 +164,28 @@ proc kit_report::restoration_section {kit} {
     return [restoration::section $results $command {SG13G2_MUX2_1 SG13G2_EBUFN_2 SG13G2_TIEHI SG13G2_TIELO}]
 }
 
+# the abutment section: every pair of the kit's cells, with markers that a cell shows alone
+# set apart; it takes tens of minutes
+proc kit_report::abutment_section {kit jobs} {
+    variable root
+    variable description
+    variable gds
+    variable out
+    set lef [file join $::env(PDK_ROOT) [string map [list ihp-sg13g2 $kit] [string map {/gds/ /lef/ .gds .lef} $gds]]]
+    set cells [dict keys [lindex [pin_access::read_lef [list $lef]] 0]]
+    set chunks [expr {4 * $jobs}]
+    lassign [abutment::run [file join $root $description] $kit [list [library $kit]] $cells "" "" \
+        [file join $root $out abutment] $jobs $chunks 1] tiles markers
+    set command "tclsh decks/abutment.tcl -template $description -gds \$PDK_ROOT/$gds -cells <the [llength $cells] cells of the LEF> -out $out/abutment -jobs $jobs -chunks $chunks -alone yes"
+    return [abutment::section $tiles $markers [llength $cells] $command]
+}
+
 # the sections that a run makes now, in report order; the slow ones only when asked
 proc kit_report::sections {kit jobs slow} {
     set sections [list template [template_section [template_run $kit]] porosity [porosity_section $kit] \
         restoration [restoration_section $kit]]
     if {$slow} {
-        lappend sections pin_access [pin_access_section $kit $jobs]
+        lappend sections pin_access [pin_access_section $kit $jobs] abutment [abutment_section $kit $jobs]
     }
     return $sections
 }

@@ -347,3 +347,66 @@ of the schematic and the layout of ``evt_nsel_1`` together, extracts the cell
 again and must be found in the extracted netlist. The cases are SPICE netlists
 in ``tests/cases/restore_pass.spice`` and ``restore_fail.spice``, with two
 blocks in ``restore_block_tie.v`` and ``restore_block_no_pullup.v``.
+
+Abutment
+--------
+
+``decks/abutment.tcl`` lays every ordered pair of row cells in every flip into
+one GDS and checks the junctions. ``decks/abutment/build.py`` (KLayout Python)
+draws one tile for each ordered pair (A, B) and each of the four flips of A and
+B (R0 or MY). In the middle row A and B abut side by side. In the flipped (MX)
+rows above and below, B lies over A across the shared VDD rail and under A
+across the shared VSS rail. With ``-tap`` every row starts and ends with the
+tap cell, as in a real row. Each tile thus holds three junctions of the pair:
+the side edge, the VDD rail and the VSS rail.
+
+Two decks run on the array:
+
+- the kit's DRC deck (``run_drc.py``, extra rules on, density off), which
+  finds what two clean cells break together, such as Act.b across a side edge
+  or Gat.d between an end cap and a tie across a rail;
+- the junction rules of ``decks/abutment/junctions.drc``, in KLayout's DRC
+  language, which flag Activ, GatPoly or Metal1 inside the template keep-outs
+  of a shared edge (Activ 0.105 on every edge with ties aside, GatPoly 0.09 and
+  0.22 at the VDD rail, Metal1 0.09 at a side edge with rails aside). The
+  kit's deck cannot see a diffusion that merges with its mirror image, which
+  these rules do.
+
+``decks/abutment/attribute.py`` gives every marker to the tile that holds it
+and to the nearest shared edge: ``side``, ``vdd``, ``vss``, or ``end`` for the
+taps at the row ends. A marker that the kit's deck leaves inside one cell is
+the same in every placement of that cell, so it is reported once per cell
+(``inside CELL``). With ``-alone yes`` the deck first runs the kit's deck on
+each cell alone and reports markers that a cell shows by itself apart, so that
+a library that is not clean alone can still be judged by its pairs. Evtrak's
+cells are clean alone, so nothing is set apart for them.
+
+.. code-block:: sh
+
+   tclsh decks/abutment.tcl -gds build/gds/evt_inv_1.gds -gds build/gds/evt_tap.gds -cells "evt_inv_1 evt_tap" -tap evt_tap -out build/decks/abutment -jobs 2
+   tclsh decks/abutment.tcl -template template/sg13g2_stdcell.tcl -gds $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds -cells "..." -out build/kit -jobs 6 -chunks 24 -alone yes
+
+``-pairs FILE`` takes ordered pairs, one ``CELL_A CELL_B`` per line, instead of
+every pair of ``-cells``. The array is split into ``-chunks`` parts (default
+``-jobs``), each built and checked in its own folder, ``-jobs`` at a time.
+``-drc no`` runs the junction rules alone, as the limit pairs do. The driver
+prints the markers per rule and kind, each pair with markers and its rules and
+junctions, and each cell that has markers beside every row cell, itself
+included. It exits with 1 on any marker on a pair or inside a cell (inside a
+cell only without ``-alone``). ``-picture PNG`` draws the first tile with a
+junction marker, such as this one, made on a copy with the fault
+``nmos_diffusion_at_edge``:
+
+.. image:: images/abutment_junction.png
+   :alt: evt_nsel_1 beside its mirror image, with the n-diffusion of its A0 pass device on the VSS rail marked at the junction
+
+``make`` and ``make check`` run the deck on every ordered pair of the row
+cells and fail on any marker. ``make kit-report`` runs it on every pair of the
+kit's cells with the kit's description, without taps because every kit cell
+ties its own wells, and adds its section to ``reports/kit_library.md``; the
+run takes tens of minutes, so ``make check`` does not repeat it. The fault
+``nmos_diffusion_at_edge`` of ``signoff/evtrak.toml`` runs the n-diffusion of
+the A0 pass device of ``evt_nsel_1`` along the VSS rail to its left edge, and
+the deck must report markers beside every row cell, the tap, the fillers and
+its own mirror image included. The limit cells are drawn by
+``tests/cases/abutment_draw.tcl`` and paired by the pair lists beside it.

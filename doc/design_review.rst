@@ -46,7 +46,10 @@ First review of the plan
      - GatPoly keeps 0.22 from the VDD edge.
      - template check rule ``poly_to_tie``; template deck rule
        ``poly_keepout`` with its pair ``template_deck-2.poly_keepout.top``
-       (0.22 against 0.215 from the VDD edge); signoff ``abutment`` item
+       (0.22 against 0.215 from the VDD edge); abutment deck in ``make
+       check`` (every pair across both rails, with ``evt_tap`` at every row
+       end and over and under every cell) and test ``abutment-1.poly.past``;
+       signoff ``abutment`` item
        ``rows_3.36um``; signoff ``routed`` on ``muxrow``, whose flipped rows
        share their rails (in this block a tap faces only taps across a
        rail).
@@ -109,7 +112,9 @@ First review of the plan
        against 900 ordered, flipped pairs of the 15 row cells.
      - medium
      - The project's abutment deck lays every pair.
-     - pending (``release1:deck:abutment``)
+     - abutment deck in ``make check``: 64 ordered pairs of the 8 row cells
+       in 4 flips, 256 tiles and 768 junctions, each marker attributed to its
+       pair (tests ``abutment-2.0`` and ``abutment-2.1``)
    * - 10
      - A chain of six transmission-gate nodes took 309 ps against about 135 ps
        summed from per-cell figures.
@@ -142,7 +147,7 @@ First review of the plan
        two cores.
      - medium
      - The kit run is ``make kit-report``, outside CI.
-     - pending (``release1:kit:abutment``)
+     - ``make kit-report`` (``reports/kit_library.md``, Abutment), outside CI
 
 Second review of the plan
 -------------------------
@@ -201,8 +206,9 @@ Second review of the plan
        for own cells.
      - tests ``generator-2.0`` and ``generator-2.1`` (kit DRC on
        ``tests/cases/pplus_at_edge.tcl``); template check rule
-       ``nwell_side``; signoff fault ``nwell_at_cell_edge``; abutment deck
-       pending (``release1:deck:abutment``)
+       ``nwell_side``; signoff fault ``nwell_at_cell_edge``; the abutment
+       deck in ``make check`` subtracts nothing for own cells (``-alone`` is
+       used only for the kit)
 
 Review of the template change
 -----------------------------
@@ -233,8 +239,10 @@ showed no DRC marker apart from latch-up on tapless cells.
      - The abutment deck gets its own rule at each junction: Activ, GatPoly
        or Metal1 inside the template keep-outs of a shared edge is a marker.
        The mirrored pair of the fault cell is kept as a case.
-     - pending (``release1:deck:abutment``,
-       ``release1:fault:nmos_diffusion_at_edge``)
+     - fault ``nmos_diffusion_at_edge`` on the abutment deck, which reports
+       markers beside every row cell and its own mirror image (``signoff run
+       signoff/evtrak.toml``, check ``faults``); limit tests
+       ``abutment-1.activ.*``
    * - V2
      - ``evt_inv_1`` in 4 sites with the kit's 0.74 and 1.12 um devices was
        6.45 um2 (signoff figure ``evt_inv_1.area_um2``) against 5.44 um2 for
@@ -511,7 +519,8 @@ hand.
        decks, would leave the abutment deck without its fault.
      - medium
      - The fault is planted first on ``evt_nsel_1``.
-     - pending (``release1:fault:nmos_diffusion_at_edge``)
+     - fault ``nmos_diffusion_at_edge`` on ``evt_nsel_1``; the same fault on
+       ``evt_nmux4_1`` is pending (``release1:fault:nmos_diffusion_at_edge``)
    * - 23
      - ``evt_nsel_1`` with its pull-up gated by S, or with its gate tied to
        VSS, passes a rule that leaves out only the pull-up gated by the
