@@ -301,15 +301,11 @@ proc abutment::main {arguments} {
     set usage "usage: abutment.tcl ?-template FILE? ?-kit NAME? -gds FILE ?-gds FILE ...? (-cells LIST | -pairs FILE) ?-tap CELL? -out DIR ?-jobs N? ?-chunks N? ?-alone yes? ?-drc no? ?-picture PNG?"
     set defaults [dict create template [file join $::template_check::here template.tcl] \
         kit ihp-sg13g2 gds {} cells "" pairs "" tap "" out "" jobs 1 chunks "" alone no drc yes picture ""]
-    if {[catch {deck::options $arguments $defaults $usage} options]} {
+    if {[catch {deck::driver_options "abutment deck" $arguments $defaults $usage} options]} {
         puts stderr $options
         return 1
     }
     dict with options {}
-    if {$out eq "" || ![string is integer -strict $jobs] || $jobs < 1} {
-        puts stderr "abutment deck: -out is not given or -jobs is not a whole number"
-        return 1
-    }
     set start [clock seconds]
     if {[catch {run $template $kit $gds $cells $pairs $tap $out $jobs $chunks [expr {$alone eq "yes"}] \
             [expr {$drc ne "no"}]} result]} {

@@ -172,3 +172,19 @@ proc deck::run_jobs {commands jobs} {
         set running [lmap log $running {expr {[file exists $log.rc] && [file size $log.rc] > 0 ? [continue] : $log}}]
     }
 }
+
+# parse the options of a deck driver, which must name its output folder and, where it
+# takes one, a whole number of jobs
+proc deck::driver_options {title arguments defaults usage} {
+    set options [options $arguments $defaults $usage]
+    if {[dict get $options out] eq ""} {
+        error "$title: -out is not given"
+    }
+    if {[dict exists $options jobs]} {
+        set jobs [dict get $options jobs]
+        if {![string is integer -strict $jobs] || $jobs < 1} {
+            error "$title: -jobs is not a whole number"
+        }
+    }
+    return $options
+}

@@ -29,11 +29,20 @@ def library_picture(path, entries, height)
   end
 
   # show the boundary, Metal1, Metal2 and the marks
+  view = layer_view(picture, [[189, 4, 0xffffff, 1], [8, 0, 0x4060c0, 5], [8, 2, 0x80a0ff, 5], [10, 0, 0xffc000, 0],
+                              [10, 2, 0xffc000, 0], [1001, 0, 0x20c040, 0], [1000, 0, 0xff2020, 0], [1002, 0, 0xffffff, 1]])
+  view.zoom_fit
+  extent = top.dbbox
+  scale = 1600.0 / [extent.width, 1.0].max
+  view.save_image(path, 1600, (extent.height * scale).round.clamp(200, 4000))
+end
+
+# a view of a layout that shows the given layers, each as [layer, datatype, colour, pattern]
+def layer_view(layout, styles)
   view = RBA::LayoutView.new
-  view.show_layout(picture, false)
+  view.show_layout(layout, false)
   view.clear_layers
-  [[189, 4, 0xffffff, 1], [8, 0, 0x4060c0, 5], [8, 2, 0x80a0ff, 5], [10, 0, 0xffc000, 0], [10, 2, 0xffc000, 0],
-   [1001, 0, 0x20c040, 0], [1000, 0, 0xff2020, 0], [1002, 0, 0xffffff, 1]].each do |layer, datatype, color, pattern|
+  styles.each do |layer, datatype, color, pattern|
     node = RBA::LayerPropertiesNode.new
     node.source = "#{layer}/#{datatype}@1"
     node.fill_color = color
@@ -42,8 +51,5 @@ def library_picture(path, entries, height)
     view.insert_layer(view.end_layers, node)
   end
   view.max_hier
-  view.zoom_fit
-  extent = top.dbbox
-  scale = 1600.0 / [extent.width, 1.0].max
-  view.save_image(path, 1600, (extent.height * scale).round.clamp(200, 4000))
+  view
 end

@@ -678,15 +678,11 @@ proc pin_access::main {arguments} {
     set usage "usage: pin_access.tcl ?-template FILE? ?-kit NAME? -lef FILE ?-lef FILE ...? ?-cells LIST? -out DIR ?-jobs N? ?-gds FILE ... -picture PNG?"
     set defaults [dict create template [file join $::template_check::here template.tcl] \
         kit ihp-sg13g2 lef {} cells "" out "" jobs 1 gds {} picture ""]
-    if {[catch {deck::options $arguments $defaults $usage} options]} {
+    if {[catch {deck::driver_options "pin access deck" $arguments $defaults $usage} options]} {
         puts stderr $options
         return 1
     }
     dict with options {}
-    if {$out eq "" || ![string is integer -strict $jobs] || $jobs < 1} {
-        puts stderr "pin access deck: -out is not given or -jobs is not a whole number"
-        return 1
-    }
     set start [clock seconds]
     if {[catch {run $template $kit $lef $cells $out $jobs} run]} {
         puts stderr "pin access deck: $run"

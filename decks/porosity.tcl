@@ -145,15 +145,11 @@ proc porosity::main {arguments} {
     set usage "usage: porosity.tcl ?-template FILE? ?-kit NAME? -gds FILE ?-gds FILE ...? ?-cells LIST? -out DIR ?-picture PNG? ?-report FILE | -check FILE?"
     set defaults [dict create template [file join $::template_check::here template.tcl] \
         kit ihp-sg13g2 gds {} cells "" out "" picture "" report "" check ""]
-    if {[catch {deck::options $arguments $defaults $usage} options]} {
+    if {[catch {deck::driver_options "porosity deck" $arguments $defaults $usage} options]} {
         puts stderr $options
         return 1
     }
     dict with options {}
-    if {$out eq ""} {
-        puts stderr "porosity deck: -out is not given"
-        return 1
-    }
     if {[catch {
         set reports [run $template $kit $gds $cells $out $picture]
         set command [list tclsh decks/porosity.tcl]

@@ -275,15 +275,11 @@ proc restoration::section {results command shown} {
 proc restoration::main {arguments} {
     set usage "usage: restoration.tcl ?-kit NAME? -netlist FILE ?-netlist FILE ...? ?-lef FILE ...? ?-block VERILOG? -out DIR"
     set defaults [dict create kit ihp-sg13g2 netlist {} lef {} block "" out ""]
-    if {[catch {deck::options $arguments $defaults $usage} options]} {
+    if {[catch {deck::driver_options "restoration rule" $arguments $defaults $usage} options]} {
         puts stderr $options
         return 1
     }
     dict with options {}
-    if {$out eq ""} {
-        puts stderr "restoration rule: -out is not given"
-        return 1
-    }
     if {[catch {run $kit $netlist $lef $block $out} results]} {
         puts stderr "restoration rule: $results"
         return 1

@@ -108,15 +108,11 @@ proc template_deck::main {arguments} {
     set usage "usage: template.tcl ?-template FILE? ?-kit NAME? -gds FILE ?-gds FILE ...? ?-cells LIST? -out DIR ?-rdb FILE?"
     set defaults [dict create template [file join $::template_check::here template.tcl] \
         kit ihp-sg13g2 gds {} cells "" out "" rdb ""]
-    if {[catch {deck::options $arguments $defaults $usage} options]} {
+    if {[catch {deck::driver_options "template deck" $arguments $defaults $usage} options]} {
         puts stderr $options
         return 1
     }
     dict with options {}
-    if {$out eq ""} {
-        puts stderr "template deck: -out is not given"
-        return 1
-    }
     if {[catch {run $template $kit $gds $cells $out $rdb} reports]} {
         puts stderr "template deck: $reports"
         return 1

@@ -2,6 +2,8 @@
 
 # The driver (decks/abutment.tcl) passes the array GDS (gds), the tile box (box, "x1 y1 x2 y2"),
 # the marker boxes of the tile (marks, "x1 y1 x2 y2;..." in um) and the PNG path (picture).
+load File.join(File.dirname(__FILE__), "..", "picture.rb")
+
 [$gds, $box, $marks, $picture].each_with_index do |text, position|
   if text.nil? || text.empty?
     raise "abutment picture: #{%w(gds box marks picture)[position]} is not given"
@@ -18,19 +20,8 @@ $marks.split(";").each do |text|
 end
 
 # show the cells' Activ, GatPoly, Metal1, NWell and boundary with the markers over them
-view = RBA::LayoutView.new
-view.show_layout(layout, false)
-view.clear_layers
-[[31, 0, 0x40a040, 9], [1, 0, 0x00c000, 5], [5, 0, 0xd00000, 5], [8, 0, 0x4060ff, 9], [189, 4, 0xffffff, 1],
- [1010, 0, 0xffff00, 0]].each do |layer, datatype, color, pattern|
-  node = RBA::LayerPropertiesNode.new
-  node.source = "#{layer}/#{datatype}@1"
-  node.fill_color = color
-  node.frame_color = color
-  node.dither_pattern = pattern
-  view.insert_layer(view.end_layers, node)
-end
-view.max_hier
+view = layer_view(layout, [[31, 0, 0x40a040, 9], [1, 0, 0x00c000, 5], [5, 0, 0xd00000, 5], [8, 0, 0x4060ff, 9],
+                           [189, 4, 0xffffff, 1], [1010, 0, 0xffff00, 0]])
 x1, y1, x2, y2 = $box.split.map(&:to_f)
 view.zoom_box(RBA::DBox.new(x1, y1, x2, y2))
 view.save_image($picture, 1200, ((y2 - y1) / (x2 - x1) * 1200).round.clamp(200, 2400))
