@@ -2,12 +2,41 @@ QA decks
 ========
 
 The QA decks check what the kit's DRC and LVS cannot see in one layout at a
-time: whether a cell keeps the row template that lets it abut any other cell.
-Each deck takes a library (GDS, LEF or netlists) and a template description, so
-you can run it on your own cells as well as on Evtrak and on the kit's
-``sg13g2_stdcell``. A template description is a Tcl file in the form of
-``template/template.tcl``. Evtrak's own is that file, and the kit's is
-``template/sg13g2_stdcell.tcl``.
+time: whether a cell keeps the row template that lets it abut any other cell,
+how much room it leaves for Metal2 over it, whether two Metal2 tracks reach each
+of its pins, whether every weak nMOS-driven node is restored, and whether every
+pair of cells abuts cleanly. Each deck takes a library (GDS, LEF or netlists)
+and a template description, so you can run it on your own cells as well as on
+Evtrak and on the kit's ``sg13g2_stdcell``. A template description is a Tcl
+file in the form of ``template/template.tcl``. Evtrak's own is that file, and
+the kit's is ``template/sg13g2_stdcell.tcl``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - Deck
+     - Driver
+     - Pass mark
+   * - Template conformance
+     - ``decks/template.tcl``
+     - no marker on any rule
+   * - Porosity
+     - ``decks/porosity.tcl``
+     - free-track fraction of at least 0.75 in every cell
+   * - Pin access
+     - ``decks/pin_access.tcl``
+     - two Metal2 tracks for every signal pin, each reached by both methods
+   * - Restoration
+     - ``decks/restoration.tcl``
+     - no finding
+   * - Abutment
+     - ``decks/abutment.tcl``
+     - no marker on any pair
+
+``make`` runs every deck on the own library into ``build/decks/``, and
+``make kit-report`` runs them on the kit's library into
+``reports/kit_library.md``.
 
 Template conformance
 --------------------
