@@ -73,6 +73,16 @@ test abutment-2.1 {a marker of the kit's deck goes to the pair and junction that
     list [dict get $found "ab_activ_close R0 ab_activ_close MY"] [dict exists $found "ab_activ_close MY ab_activ_close R0"]
 } -result {{{Act.b side} {junction_activ side} {junction_activ side}} 0}
 
+test abutment-2.2 {with -alone yes, markers that a cell shows alone are set apart, and without it they fail} -body {
+    set apart [abutment::run [file join $root template template.tcl] ihp-sg13g2 $abut_gds "" \
+        [file join $abut_cases abutment_pairs_alone.txt] "" [file join $abut_work alone] 2 "" 1 1]
+    set kinds [lsort -unique [lmap marker [lindex $apart 1] {list [dict get $marker rule] [dict get $marker kind]}]]
+    lassign [abutment::summary [lindex $apart 0] [lindex $apart 1] 2 1] lines failing_apart
+    lassign [abutment::summary [lindex $apart 0] [lindex $apart 1] 2 0] lines failing_together
+    list [lsort -unique [lmap entry $kinds {lindex $entry 1}]] [expr {{Act.a cell} in $kinds || {Act.a alone} in $kinds}] \
+        $failing_apart [expr {$failing_together > 0}]
+} -match regexp -result {^(alone|cell|alone cell) 1 0 1$}
+
 test abutment-3.0 {a missing cell GDS fails} -body {
     set result [abut_command -gds [file join [temporaryDirectory] absent.gds] -cells ab_filler -out [file join $abut_work missing]]
     list [lindex $result 0] [regexp {GDS file .*absent.gds is missing} [lindex $result 1]]

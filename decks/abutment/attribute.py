@@ -123,12 +123,14 @@ def main():
                 fail(f"a marker of {rule} at {box} lies in no tile")
             tile = tiles[number]
             where = junction(tile, box)
+            # a marker where a placed cell shows the same rule alone; a rule that the kit's deck
+            # left inside the cell alone is matched anywhere on the cell
             kind = "pair"
             for name, flip, x, y in tile["cells"]:
                 trans = transform(flip, x, y, widths[name])
                 for entry in alone.get(name, []):
-                    if entry[0] == rule and entry[1] is not None and \
-                            (trans * db.DBox(*entry[1:])).enlarged(0.01, 0.01).contains(box.center()):
+                    where = db.DBox(0, 0, widths[name], height) if entry[1] is None else db.DBox(*entry[1:])
+                    if entry[0] == rule and (trans * where).enlarged(0.01, 0.01).contains(box.center()):
                         kind = "alone"
             lines.append(f"marker {rule} {kind} {number} {tile['a']} {tile['flip_a']} {tile['b']} {tile['flip_b']} "
                          f"{where} {box.left:.3f} {box.bottom:.3f} {box.right:.3f} {box.top:.3f}")

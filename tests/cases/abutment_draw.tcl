@@ -23,4 +23,8 @@ foreach {name layer inside past bottom top length} {
 cell::generate ab_activ_close 2 {
     rect ndiff 0.41 0.50 0.91 1.00
 }
+# N+ Activ 0.10 wide, below Act.a, a marker that the cell shows alone
+cell::generate ab_activ_narrow 2 {
+    rect ndiff 0.40 0.50 0.50 1.00
+}
 exit 0
