@@ -181,14 +181,14 @@ proc abutment::collect {out chunks} {
 }
 
 # markdown section of a run: markers per rule and kind, and the pairs of each rule
-proc abutment::section {tiles markers cells command} {
+proc abutment::section {tiles markers cells command {alone ""}} {
     set counts [dict create]
     set pairs [dict create]
     foreach marker $markers {
         dict with marker {
             dict incr counts $rule,$kind
             if {$kind eq "pair"} {
-                dict set pairs $rule "$a | $b" 1
+                dict set pairs $rule "$a beside $b" 1
             } elseif {$kind eq "cell"} {
                 dict set pairs $rule "inside $a" 1
             }
@@ -208,6 +208,15 @@ proc abutment::section {tiles markers cells command} {
     }
     if {[dict size $counts] == 0} {
         lappend lines "| none | 0 | 0 | 0 | |"
+    }
+
+    # the rules that each cell breaks alone, from the run of the cells alone
+    if {$alone ne ""} {
+        set shown {}
+        dict for {cell entries} [json::json2dict [deck::read_text $alone "markers alone"]] {
+            lappend shown "$cell ([join [lsort -unique [lmap entry $entries {lindex $entry 0}]] {, }])"
+        }
+        lappend lines "" "Alone, the kit's deck marks [expr {[llength $shown] ? [join $shown {, }] : {no cell}}]."
     }
     return [join $lines \n]
 }

@@ -177,7 +177,8 @@ proc kit_report::abutment_section {kit jobs} {
     lassign [abutment::run [file join $root $description] $kit [list [library $kit]] $cells "" "" \
         [file join $root $out abutment] $jobs $chunks 1] tiles markers
     set command "tclsh decks/abutment.tcl -template $description -gds \$PDK_ROOT/$gds -cells <the [llength $cells] cells of the LEF> -out $out/abutment -jobs $jobs -chunks $chunks -alone yes"
-    return [abutment::section $tiles $markers [llength $cells] $command]
+    return [abutment::section $tiles $markers [llength $cells] $command \
+        [file join $root $out abutment alone alone.json]]
 }
 
 # the sections that a run makes now, in report order; the slow ones only when asked

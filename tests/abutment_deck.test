@@ -83,6 +83,14 @@ test abutment-2.2 {with -alone yes, markers that a cell shows alone are set apar
         $failing_apart [expr {$failing_together > 0}]
 } -match regexp -result {^(alone|cell|alone cell) 1 0 1$}
 
+test abutment-2.3 {the report section counts markers per rule and kind, and names the cells that break a rule alone} -body {
+    set markers [list [dict create rule Act.b kind pair a x flip_a R0 b y flip_b MY] \
+        [dict create rule Act.b kind pair a y flip_a R0 b x flip_b R0] [dict create rule pSD.k kind alone a x flip_a R0 b z flip_b R0]]
+    set text [abutment::section 8 $markers 2 command [makeFile {{"z": [["pSD.k", null], ["LU.b", null]]}} abut_alone.json]]
+    list [regexp {\| Act.b \| 2 \| 0 \| 0 \| x beside y, y beside x \|} $text] [regexp {\| pSD.k \| 0 \| 0 \| 1 \|} $text] \
+        [regexp {2 ordered pairs in four flips, 8 tiles and 24 junctions} $text] [regexp {marks z \(LU.b, pSD.k\)} $text]
+} -result {1 1 1 1}
+
 test abutment-3.0 {a missing cell GDS fails} -body {
     set result [abut_command -gds [file join [temporaryDirectory] absent.gds] -cells ab_filler -out [file join $abut_work missing]]
     list [lindex $result 0] [regexp {GDS file .*absent.gds is missing} [lindex $result 1]]

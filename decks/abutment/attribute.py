@@ -129,8 +129,8 @@ def main():
             for name, flip, x, y in tile["cells"]:
                 trans = transform(flip, x, y, widths[name])
                 for entry in alone.get(name, []):
-                    where = db.DBox(0, 0, widths[name], height) if entry[1] is None else db.DBox(*entry[1:])
-                    if entry[0] == rule and (trans * where).enlarged(0.01, 0.01).contains(box.center()):
+                    area = db.DBox(0, 0, widths[name], height) if entry[1] is None else db.DBox(*entry[1:])
+                    if entry[0] == rule and (trans * area).enlarged(0.01, 0.01).contains(box.center()):
                         kind = "alone"
             lines.append(f"marker {rule} {kind} {number} {tile['a']} {tile['flip_a']} {tile['b']} {tile['flip_b']} "
                          f"{where} {box.left:.3f} {box.bottom:.3f} {box.right:.3f} {box.top:.3f}")

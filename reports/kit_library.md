@@ -245,3 +245,13 @@ Tracks where the two methods differ:
 - sg13g2_xnor2_1/Y 3.36 (the enclosure missed)
 - sg13g2_xnor2_1/B 2.40 (the enclosure missed)
 - sg13g2_xor2_1/X 2.88 (the enclosure missed)
+
+## Abutment
+
+Made by `tclsh decks/abutment.tcl -template template/sg13g2_stdcell.tcl -gds $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds -cells <the 84 cells of the LEF> -out build/decks/kit/abutment -jobs 6 -chunks 24 -alone yes`, on 84 cells: 7056 ordered pairs in four flips, 28224 tiles and 84672 junctions (side, VDD rail, VSS rail).
+
+| Rule | On pairs | Inside a cell | As the cell shows alone | Pairs or cells |
+|---|---|---|---|---|
+| pSD.k | 0 | 0 | 336 |  |
+
+Alone, the kit's deck marks sg13g2_fill_1 (pSD.k).
