@@ -83,6 +83,13 @@ test abutment-2.2 {with -alone yes, markers that a cell shows alone are set apar
         $failing_apart [expr {$failing_together > 0}]
 } -match regexp -result {^(alone|cell|alone cell) 1 0 1$}
 
+test abutment-2.4 {a marker that the kit's deck leaves at the top of a tile where a cell breaks the rule alone is set apart} -body {
+    set kit_gds [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell gds sg13g2_stdcell.gds]
+    set apart [abutment::run [file join $root template sg13g2_stdcell.tcl] ihp-sg13g2 [list $kit_gds] "" \
+        [makeFile "sg13g2_fill_1 sg13g2_fill_1\n" abut_kit_fill.txt] "" [file join $abut_work kit_fill] 2 "" 1 1]
+    lsort -unique [lmap marker [lindex $apart 1] {list [dict get $marker rule] [dict get $marker kind]}]
+} -result {{pSD.k alone}}
+
 test abutment-2.3 {the report section counts markers per rule and kind, and names the cells that break a rule alone} -body {
     set markers [list [dict create rule Act.b kind pair a x flip_a R0 b y flip_b MY] \
         [dict create rule Act.b kind pair a y flip_a R0 b x flip_b R0] [dict create rule pSD.k kind alone a x flip_a R0 b z flip_b R0]]
