@@ -65,6 +65,15 @@ proc deck::run_klayout {title script arguments gds_files cells out} {
     return $names
 }
 
+# run a deck script and read the report of each cell that it names with the given reader
+proc deck::cell_reports {title script arguments gds_files cells out reader} {
+    set reports [dict create]
+    foreach name [run_klayout $title $script $arguments $gds_files $cells $out] {
+        dict set reports $name [{*}$reader [file join $out $name.txt]]
+    }
+    return $reports
+}
+
 # read a whole text file
 proc deck::read_text {path what} {
     if {![file readable $path]} {

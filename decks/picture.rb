@@ -1,8 +1,7 @@
 # Library picture for the QA decks
 
-# Draw cells side by side in rows of at most 40 um, each with its marks, and save a PNG.
-# entries: [cell, width, marks], marks: [x1, y1, x2, y2, kind] in um and cell coordinates,
-# kind "good" (green) or "bad" (red).
+# save a PNG of cells in rows of at most 40 um; entries are [cell, width, marks] and each
+# mark is [x1, y1, x2, y2, "good" or "bad"] in the cell's coordinates
 def library_picture(path, entries, height)
   picture = RBA::Layout.new
   picture.dbu = 0.001

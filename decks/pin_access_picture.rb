@@ -1,8 +1,8 @@
 # Pin-access picture
 
-# The driver (decks/pin_access.tcl) passes the GDS files (gds, separated by "|"), the marks
-# file (marks, lines of CELL X1 Y1 X2 Y2 KIND in um), the row height and the PNG path.
 load File.join(File.dirname(__FILE__), "picture.rb")
+
+# check the -rd values of decks/pin_access.tcl
 
 [$gds, $marks, $height, $picture].each_with_index do |text, position|
   if text.nil? || text.empty?

@@ -1,11 +1,6 @@
 # Evtrak porosity deck
 
-# The driver (decks/porosity.tcl) passes the template's numbers and the kit's Metal2 width
-# and space (mn_a, mn_b) with -rd, with the GDS files (gds, separated by "|"), the cells
-# (cells, empty for every top cell), the report folder (out), the file that lists the
-# checked cells (index) and an optional picture (picture, a PNG path).
-
-# read the numbers
+# read the -rd values of decks/porosity.tcl; gds holds the files separated by "|"
 value = {}
 %w(track tracks site m2_offset mn_a mn_b).each do |name|
   text = eval("$#{name}")

@@ -89,12 +89,7 @@ proc porosity::library_free_area {reports} {
 proc porosity::run {template_path kit gds_files cells out picture} {
     set arguments [deck::template_arguments $template_path $kit {Mn_a Mn_b}]
     lappend arguments -rd picture=$picture
-    set names [deck::run_klayout "porosity deck" porosity.drc $arguments $gds_files $cells $out]
-    set reports [dict create]
-    foreach name $names {
-        dict set reports $name [read_report [file join $out $name.txt]]
-    }
-    return $reports
+    return [deck::cell_reports "porosity deck" porosity.drc $arguments $gds_files $cells $out porosity::read_report]
 }
 
 # markdown section of a run; with only_metal2, cells without Metal2 are counted, not listed

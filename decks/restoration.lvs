@@ -1,11 +1,6 @@
 # Evtrak restoration rule
 
-# The driver (decks/restoration.tcl) passes the netlist (netlist, a SPICE file that may
-# include others), the device models (models, "NAME:n NAME:p ..."), the supply nets (vdd,
-# vss), the file of data inputs per circuit (inputs, lines of CIRCUIT PIN ...), whether to
-# flatten a block through its cells and judge its top circuit alone (flatten "yes", top) and
-# the report file (report).
-
+# check the -rd values of decks/restoration.tcl
 [$netlist, $models, $vdd, $vss, $inputs, $report].each_with_index do |text, position|
   if text.nil? || text.empty?
     raise "restoration deck: #{%w(netlist models vdd vss inputs report)[position]} is not given"

@@ -1,11 +1,6 @@
 # Evtrak template conformance deck
 
-# The driver (decks/template.tcl) passes every number with -rd: the template's numbers,
-# the kit's Cnt.e as cnt_e, the GDS files (gds, separated by "|"), the cells to check
-# (cells, empty for every top cell), the report folder (out), the file that lists the
-# checked cells (index) and the marker database (rdb).
-
-# read the numbers
+# read the -rd values of decks/template.tcl; gds holds the files separated by "|"
 NUMBERS = %w(
   track tracks site rail_width pin_width
   nwell_bottom nwell_top nwell_overhang psd_bottom psd_top psd_overhang

@@ -62,12 +62,7 @@ proc template_deck::run {template_path kit gds_files cells out rdb} {
         set rdb [file join $out [file rootname [file tail [lindex $gds_files 0]]].lyrdb]
     }
     lappend arguments -rd rdb=$rdb
-    set names [deck::run_klayout "template deck" template.drc $arguments $gds_files $cells $out]
-    set reports [dict create]
-    foreach name $names {
-        dict set reports $name [read_report [file join $out $name.txt]]
-    }
-    return $reports
+    return [deck::cell_reports "template deck" template.drc $arguments $gds_files $cells $out template_deck::read_report]
 }
 
 # print a table of cells and a table of rules; returns the number of markers

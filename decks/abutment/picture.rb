@@ -1,8 +1,8 @@
 # Abutment junction picture
 
-# The driver (decks/abutment.tcl) passes the array GDS (gds), the tile box (box, "x1 y1 x2 y2"),
-# the marker boxes of the tile (marks, "x1 y1 x2 y2;..." in um) and the PNG path (picture).
 load File.join(File.dirname(__FILE__), "..", "picture.rb")
+
+# check the -rd values of decks/abutment.tcl
 
 [$gds, $box, $marks, $picture].each_with_index do |text, position|
   if text.nil? || text.empty?
