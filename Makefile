@@ -108,13 +108,14 @@ build/decks/template/%.txt: build/gds/%.gds $(TEMPLATE_DECK)
 	tclsh decks/template.tcl -gds $< -out build/decks/template >$$log 2>&1 || { cat $$log; exit 1; }; \
 	echo "$*: $$(tail -1 $$log)"
 
-# porosity deck, one run over the own library, failing on a cell below its pass mark
+# porosity deck, one run over the own library, failing on a cell below its pass mark and on
+# a table that differs from the committed reports/porosity.md
 POROSITY_DECK := decks/porosity.drc decks/porosity.tcl decks/deck.tcl template/check.tcl template/template.tcl
 POROSITY := tclsh decks/porosity.tcl $(GDS:%=-gds %) -out build/decks/porosity
 
-build/decks/porosity/evtrak.md: $(GDS) $(POROSITY_DECK)
+build/decks/porosity/evtrak.md: $(GDS) $(POROSITY_DECK) reports/porosity.md
 	@mkdir -p build/log/decks
-	@$(POROSITY) -picture build/decks/porosity/evtrak.png >build/log/decks/porosity.log 2>&1 || \
+	@$(POROSITY) -picture build/decks/porosity/evtrak.png -check reports/porosity.md >build/log/decks/porosity.log 2>&1 || \
 		{ cat build/log/decks/porosity.log; exit 1; }
 	@cp build/log/decks/porosity.log $@
 	@grep -E "least porous|picture" $@
@@ -236,7 +237,6 @@ check: all
 	@status=0; \
 	tclsh tests/all.tcl || status=1; \
 	$(MAKE) --no-print-directory decks || status=1; \
-	$(POROSITY) -check reports/porosity.md >/dev/null || { echo "porosity: the run differs from reports/porosity.md"; status=1; }; \
 	tclsh decks/kit_report.tcl -check reports/kit_library.md || status=1; \
 	signoff run signoff/evtrak.toml || status=1; \
 	signoff run signoff/stress.toml || status=1; \

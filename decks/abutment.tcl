@@ -134,7 +134,7 @@ proc abutment::run {template_path kit gds_files cells pairs tap out jobs chunks 
             [drc_command $python $deck $folder $jobs] \
             "$python [file join $abutment::folder attribute.py] --index [file join $folder index.json] --rdb [file join $folder drc abutment_abutment_full.lyrdb] --write-alone $alone_file --out [file join $folder report.txt]"] " && "]
         deck::run_jobs [list $command [file join $folder run.log]] 1
-        if {[string trim [deck::read_text [file join $folder run.log].rc "exit code of"]] != 0} {
+        if {[deck::exit_code [file join $folder run.log]] != 0} {
             error "the run of the cells alone failed: [lindex [split [deck::read_text [file join $folder run.log] log] \n] end-1]"
         }
     }
@@ -166,7 +166,7 @@ proc abutment::collect {out chunks} {
     set markers {}
     for {set part 1} {$part <= $chunks} {incr part} {
         set folder [file join $out chunk$part]
-        set status [string trim [deck::read_text [file join $folder run.log].rc "exit code of"]]
+        set status [deck::exit_code [file join $folder run.log]]
         if {$status != 0} {
             set log [split [string trim [deck::read_text [file join $folder run.log] log]] \n]
             error "chunk $part failed: [lindex $log end]"

@@ -56,9 +56,7 @@ proc deck::run_klayout {title script arguments gds_files cells out} {
     if {![file readable $index]} {
         error "the deck wrote no cell index $index"
     }
-    set in [open $index]
-    set names [split [string trim [read $in]] \n]
-    close $in
+    set names [split [string trim [read_text $index "cell index"]] \n]
     if {[llength $names] == 0 || [lindex $names 0] eq ""} {
         error "the deck checked no cell"
     }
@@ -180,6 +178,15 @@ proc deck::run_jobs {commands jobs} {
         after 100
         set running [lmap log $running {expr {[file exists $log.rc] && [file size $log.rc] > 0 ? [continue] : $log}}]
     }
+}
+
+# the exit code of a job of run_jobs, from its log
+proc deck::exit_code {log} {
+    set status [string trim [read_text $log.rc "exit code of"]]
+    if {![string is integer -strict $status]} {
+        error "the exit code of $log is garbled: $status"
+    }
+    return $status
 }
 
 # parse the options of a deck driver, which must name its output folder and, where it

@@ -109,19 +109,23 @@ proc kit_report::template_section {reports} {
 proc kit_report::template_run {kit} {
     variable root
     variable description
-    variable gds
     variable out
-    return [template_deck::run [file join $root $description] $kit [list [library $kit]] "" \
+    return [template_deck::run [file join $root $description] $kit [list [kit_file $kit gds]] "" \
         [file join $root $out template] ""]
 }
 
-# the kit's library GDS under PDK_ROOT
-proc kit_report::library {kit} {
+# a view of the kit's library (gds, lef or spice), under PDK_ROOT as the report writes it
+proc kit_report::kit_view {view} {
     variable gds
+    return [string map [list /gds/ /$view/ .gds .$view] $gds]
+}
+
+# the same view of the named kit on this machine
+proc kit_report::kit_file {kit view} {
     if {![info exists ::env(PDK_ROOT)]} {
         error "PDK_ROOT is not set"
     }
-    return [file join $::env(PDK_ROOT) [string map [list ihp-sg13g2 $kit] $gds]]
+    return [file join $::env(PDK_ROOT) [string map [list ihp-sg13g2 $kit] [kit_view $view]]]
 }
 
 # the porosity section, with the kit's own Metal2 grid from its description
@@ -131,7 +135,7 @@ proc kit_report::porosity_section {kit} {
     variable gds
     variable out
     set folder [file join $root $out porosity]
-    set reports [porosity::run [file join $root $description] $kit [list [library $kit]] "" \
+    set reports [porosity::run [file join $root $description] $kit [list [kit_file $kit gds]] "" \
         $folder [file join $folder sg13g2_stdcell.png]]
     set command "tclsh decks/porosity.tcl -template $description -gds \$PDK_ROOT/$gds -out $out/porosity"
     return [porosity::section $reports $command 1]
@@ -143,11 +147,9 @@ proc kit_report::pin_access_section {kit jobs} {
     variable description
     variable gds
     variable out
-    set lef [string map {/gds/ /lef/ .gds .lef} $gds]
-    set run [pin_access::run [file join $root $description] $kit \
-        [list [file join $::env(PDK_ROOT) [string map [list ihp-sg13g2 $kit] $lef]]] "" \
+    set run [pin_access::run [file join $root $description] $kit [list [kit_file $kit lef]] "" \
         [file join $root $out pin_access] $jobs]
-    set command "tclsh decks/pin_access.tcl -template $description -lef \$PDK_ROOT/$lef -out $out/pin_access -jobs $jobs"
+    set command "tclsh decks/pin_access.tcl -template $description -lef \$PDK_ROOT/[kit_view lef] -out $out/pin_access -jobs $jobs"
     return [pin_access::section [lindex $run 0] [lindex $run 1] $command]
 }
 
@@ -156,11 +158,9 @@ proc kit_report::restoration_section {kit} {
     variable root
     variable gds
     variable out
-    set spice [string map {/gds/ /spice/ .gds .spice} $gds]
-    set lef [string map {/gds/ /lef/ .gds .lef} $gds]
-    set results [restoration::run $kit [list [file join $::env(PDK_ROOT) [string map [list ihp-sg13g2 $kit] $spice]]] \
-        [list [file join $::env(PDK_ROOT) [string map [list ihp-sg13g2 $kit] $lef]]] "" [file join $root $out restoration]]
-    set command "tclsh decks/restoration.tcl -netlist \$PDK_ROOT/$spice -lef \$PDK_ROOT/$lef -out $out/restoration"
+    set results [restoration::run $kit [list [kit_file $kit spice]] [list [kit_file $kit lef]] "" \
+        [file join $root $out restoration]]
+    set command "tclsh decks/restoration.tcl -netlist \$PDK_ROOT/[kit_view spice] -lef \$PDK_ROOT/[kit_view lef] -out $out/restoration"
     return [restoration::section $results $command {SG13G2_MUX2_1 SG13G2_EBUFN_2 SG13G2_TIEHI SG13G2_TIELO}]
 }
 
@@ -171,10 +171,9 @@ proc kit_report::abutment_section {kit jobs} {
     variable description
     variable gds
     variable out
-    set lef [file join $::env(PDK_ROOT) [string map [list ihp-sg13g2 $kit] [string map {/gds/ /lef/ .gds .lef} $gds]]]
-    set cells [dict keys [lindex [pin_access::read_lef [list $lef]] 0]]
+    set cells [dict keys [lindex [pin_access::read_lef [list [kit_file $kit lef]]] 0]]
     set chunks [expr {4 * $jobs}]
-    lassign [abutment::run [file join $root $description] $kit [list [library $kit]] $cells "" "" \
+    lassign [abutment::run [file join $root $description] $kit [list [kit_file $kit gds]] $cells "" "" \
         [file join $root $out abutment] $jobs $chunks 1] tiles markers
     set command "tclsh decks/abutment.tcl -template $description -gds \$PDK_ROOT/$gds -cells <the [llength $cells] cells of the LEF> -out $out/abutment -jobs $jobs -chunks $chunks -alone yes"
     return [abutment::section $tiles $markers [llength $cells] $command \

@@ -364,7 +364,7 @@ proc pin_access::write_pass {folder copies names lefs sites values} {
 proc pin_access::read_pass {folder names} {
     set log [file join $folder run.log]
     set text [deck::read_text $log "OpenROAD log"]
-    set status [string trim [deck::read_text $log.rc "exit code of"]]
+    set status [deck::exit_code $log]
     set result [read_log $text]
     set missed {}
     foreach miss [dict get $result misses] {

@@ -229,10 +229,9 @@ free-track fraction 0.00`` for each. ``OUT/CELL.txt`` lists the cell's width,
 its Metal2 area and each track with its state. ``-picture`` writes a PNG of the
 cells in rows, each with its free tracks in green and its blocked tracks in red.
 
-``make`` runs the deck on the own library into ``build/decks/porosity/`` and
-writes ``evtrak.png`` there. ``make porosity-report`` writes the table into
-``reports/porosity.md``, and ``make check`` fails when a new run differs from
-it. ``make kit-report`` adds the kit's table to ``reports/kit_library.md``,
+``make`` runs the deck on the own library into ``build/decks/porosity/``,
+writes ``evtrak.png`` there and fails when the table differs from the
+committed ``reports/porosity.md``, which ``make porosity-report`` writes. ``make kit-report`` adds the kit's table to ``reports/kit_library.md``,
 listing only the cells that carry Metal2, and ``make check`` compares it too.
 
 The fault ``metal2_strap`` of ``signoff/evtrak.toml`` lays a Metal2 strap

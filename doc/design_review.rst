@@ -532,4 +532,5 @@ hand.
      - restoration tests ``restoration-2.NSEL_PULLUP_ON_S`` and
        ``restoration-2.NSEL_PULLUP_TIED``; ``restoration-4.1`` (275 nets
        judged and 123 that need restoring on the kit's spice view, the
-       figures of the held-out reference)
+       totals that the design review's separate Python version of the rule
+       gave on the kit's CDL)

@@ -93,7 +93,7 @@ test restoration-4.0 {the kit's library: no finding, full-swing nets not flagged
         [restore_result kit SG13G2_TIELO judged] [restore_result kit SG13G2_TIEHI judged]
 } -result {0 {NET1 NET3} NET4 0 0}
 
-test restoration-4.1 {the kit's totals agree with the held-out reference of the design review} -body {
+test restoration-4.1 {the kit's totals agree with the separate Python version of the rule in the design review} -body {
     set judged 0
     set restored 0
     dict for {circuit result} [dict get $restore_runs kit] {
