@@ -1,9 +1,9 @@
 # Evtrak restoration rule
 
 # check the -rd values of decks/restoration.tcl
-[$netlist, $models, $vdd, $vss, $inputs, $report].each_with_index do |text, position|
+[$netlist, $models, $vdd, $vss, $inputs, $report, $given].each_with_index do |text, position|
   if text.nil? || text.empty?
-    raise "restoration deck: #{%w(netlist models vdd vss inputs report)[position]} is not given"
+    raise "restoration deck: #{%w(netlist models vdd vss inputs report given)[position]} is not given"
   end
 end
 MODELS = {}
@@ -105,25 +105,106 @@ if $flatten == "yes"
   netlist.flatten
 end
 
-# judge one circuit; returns lines of findings and the number of nets judged
+# judge one circuit; returns lines of findings, the number of nets judged and the nets
+# that need restoring
 def judge(circuit, inputs)
   mos = circuit.each_device.select { |device| %w(n p).include?(MODELS[device.device_class.name]) }
   terminal = lambda { |device, name| (net = device.net_for_terminal(name)) ? net.name.to_s.upcase : "" }
   kind = lambda { |device| MODELS[device.device_class.name] }
-  sources = [VDD] + inputs
+  gate = lambda { |device| terminal.call(device, "G") }
+  ends_of = lambda { |device| [terminal.call(device, "S"), terminal.call(device, "D")] }
+  other_end = lambda { |device, net| (pair = ends_of.call(device))[0] == net ? pair[1] : pair[0] }
+  on = lambda { |device, net| ends_of.call(device).include?(net) }
+  ports = circuit.each_pin.map { |pin| (net = circuit.net_for_pin(pin)) ? net.name.to_s.upcase : "" } - [""]
+
+  # every terminal on each net, bulk aside, as [device id, terminal, model kind]; device
+  # objects are compared by id, because each iteration hands out new ones
+  touches = Hash.new { |hash, key| hash[key] = [] }
+  circuit.each_device do |device|
+    device.device_class.terminal_definitions.each do |definition|
+      next if definition.name == "B"
+      net = device.net_for_terminal(definition.id)
+      touches[net.name.to_s.upcase] << [device.id, definition.name, MODELS[device.device_class.name]] if net
+    end
+  end
+  by_id = mos.map { |device| [device.id, device] }.to_h
+
+  # an inner net of one device type: only channels of that type, no gate, no port, no supply
+  fixed = [VDD, VSS] + inputs
+  inner = lambda do |net, type|
+    !fixed.include?(net) && !ports.include?(net) &&
+      touches[net].all? { |id, name, model| %w(S D).include?(name) && model == type }
+  end
+
+  # devices of one type from a net to a supply through inner nets; nil when the supply is not reached
+  network = lambda do |net, type, supply|
+    devices = []
+    seen = { net => true }
+    queue = [net]
+    reached = false
+    until queue.empty?
+      current = queue.shift
+      mos.each do |device|
+        next unless kind.call(device) == type && on.call(device, current)
+        other = other_end.call(device, current)
+        if other == supply
+          reached = true
+        elsif !inner.call(other, type)
+          next
+        elsif !seen[other]
+          seen[other] = true
+          queue << other
+        end
+        devices << device
+      end
+    end
+    reached ? devices.uniq(&:id) : nil
+  end
+
+  # nets driven by a static CMOS stage: every gate of the pMOS network also gates the nMOS network
+  nets = mos.flat_map { |device| %w(S D G).map { |name| terminal.call(device, name) } }.uniq - [VDD, VSS, ""]
+  driven = nets.select do |net|
+    next false if inputs.include?(net)
+    up = network.call(net, "p", VDD)
+    down = network.call(net, "n", VSS)
+    up && down && (up.map(&gate).uniq - down.map(&gate)).empty?
+  end
+  sources = [VDD] + inputs + driven
   ends = sources + [VSS]
+
+  # pull-ups of a net: chains of pMOS in series from VDD whose inner nets touch nothing but the chain
+  pullups_of = lambda do |net|
+    chains = []
+    mos.each do |device|
+      next unless kind.call(device) == "p" && on.call(device, net)
+      chain = [device]
+      current = other_end.call(device, net)
+      while current != VDD
+        terminals = touches[current]
+        following = terminals.map(&:first).uniq - chain.map(&:id)
+        break unless inner.call(current, "p") && terminals.size == 2 && following.size == 1
+        chain << by_id[following[0]]
+        current = other_end.call(chain[-1], current)
+      end
+      chains << chain if current == VDD
+    end
+    chains
+  end
+
+  # inner nets of pull-up chains belong to their chain and are not judged apart
+  chains = {}
+  (nets - sources).each { |net| chains[net] = pullups_of.call(net) }
+  links = chains.values.flatten(1).flat_map { |chain| chain.each_cons(2).map { |a, b| (ends_of.call(a) & ends_of.call(b))[0] } }
+
   findings = []
   judged = 0
   restored = []
+  (nets - sources - links).sort.each do |net|
+    pullups = chains[net]
+    held = pullups.flatten.map(&:id)
+    channels = mos.reject { |device| held.include?(device.id) }
 
-  nets = mos.flat_map { |device| %w(S D G).map { |name| terminal.call(device, name) } }.uniq - ends - [""]
-  nets.sort.each do |net|
-    pullups = mos.select do |device|
-      kind.call(device) == "p" && [terminal.call(device, "S"), terminal.call(device, "D")].sort == [net, VDD].sort
-    end
-    channels = mos - pullups
-
-    # paths from the net that end at a supply or an input, over all devices and over pMOS alone
+    # paths from the net that end at VSS or a source, over all devices and over pMOS alone
     search = lambda do |allowed|
       parent = { net => nil }
       queue = [net]
@@ -131,10 +212,8 @@ def judge(circuit, inputs)
       until queue.empty?
         current = queue.shift
         allowed.each do |device|
-          s = terminal.call(device, "S")
-          d = terminal.call(device, "D")
-          next unless s == current || d == current
-          other = s == current ? d : s
+          next unless on.call(device, current)
+          other = other_end.call(device, current)
           next if other.empty? || parent.key?(other)
           parent[other] = [current, device]
           if ends.include?(other)
@@ -163,13 +242,17 @@ def judge(circuit, inputs)
     end
     where = "#{circuit.name} #{net} (path #{path.join(" ")} to #{target})"
 
-    # the gates that the net reaches must be one inverter, whose output gates every pull-up
-    gates = mos.select { |device| terminal.call(device, "G") == net }
+    # a net that needs restoring leaves the circuit unrestored through a port
+    if ports.include?(net)
+      findings << "#{where}: needs restoring and is a port of #{circuit.name}"
+    end
+
+    # the gates that the net reaches must be one inverter
+    gates = mos.select { |device| gate.call(device) == net }
     outputs = []
     gates.each do |device|
       supply = kind.call(device) == "n" ? VSS : VDD
-      s = terminal.call(device, "S")
-      d = terminal.call(device, "D")
+      s, d = ends_of.call(device)
       if s != supply && d != supply
         findings << "#{where}: reaches the gate of #{device.expanded_name}, which is not in an inverter"
         next
@@ -178,22 +261,30 @@ def judge(circuit, inputs)
     end
     outputs.uniq!
     outputs.each do |output|
-      pair = gates.map { |device| kind.call(device) if [terminal.call(device, "S"), terminal.call(device, "D")].include?(output) }.compact.uniq.sort
+      pair = gates.map { |device| kind.call(device) if on.call(device, output) }.compact.uniq.sort
       if pair != %w(n p)
         findings << "#{where}: reaches an input of #{output} that is not an inverter"
       end
     end
     if outputs.size > 1
       findings << "#{where}: reaches the inputs of #{outputs.size} gates (#{outputs.join(" ")})"
-    elsif outputs.size == 1
-      if pullups.empty?
-        findings << "#{where}: drives the inverter to #{outputs[0]} but has no pull-up from #{VDD}"
-      end
-      pullups.each do |device|
-        gate = terminal.call(device, "G")
-        if gate != outputs[0]
-          findings << "#{where}: pull-up #{device.expanded_name} is gated by #{gate}, not by the inverter output #{outputs[0]}"
-        end
+      next
+    end
+
+    # every pull-up is gated by the inverter output or held on by VSS, and by the output at least once
+    output = outputs[0]
+    if output && pullups.empty?
+      findings << "#{where}: drives the inverter to #{output} but has no pull-up from #{VDD}"
+    end
+    pullups.each do |chain|
+      names = chain.map(&:expanded_name).join(" ")
+      chain_gates = chain.map(&gate).uniq
+      if output.nil?
+        findings << "#{where}: pull-up #{names} is gated by #{chain_gates.join(" ")}, and the net reaches no inverter"
+      elsif !(chain_gates - [output, VSS]).empty?
+        findings << "#{where}: pull-up #{names} is gated by #{(chain_gates - [output, VSS]).join(" ")}, not by the inverter output #{output}"
+      elsif !chain_gates.include?(output)
+        findings << "#{where}: pull-up #{names} is gated by #{VSS}, not by the inverter output #{output}"
       end
     end
   end
@@ -214,6 +305,6 @@ netlist.each_circuit do |circuit|
   findings.each { |finding| lines << "finding #{finding}" }
 end
 if lines.empty?
-  raise "restoration deck: no circuit with devices in #{$netlist}"
+  raise "restoration deck: no circuit with devices in #{$given}"
 end
 File.write($report, lines.join("\n") + "\n")

@@ -184,6 +184,9 @@ proc restoration::run {kit netlists lefs block out} {
     set inputs [lef_inputs $lefs]
     set ports [dict create]
     foreach path $netlists {
+        if {[string trim [deck::read_text $path netlist]] eq ""} {
+            error "netlist $path is empty"
+        }
         lassign [netlist_ports $path] found order
         set inputs [dict merge $inputs $found]
         set ports [dict merge $ports $order]
@@ -220,7 +223,7 @@ proc restoration::run {kit netlists lefs block out} {
     set model_list [join [lmap {name kind} $models {set _ $name:$kind}]]
     set command [list klayout -b -r [file join $deck::here restoration.lvs] -rd netlist=$wrapper \
         -rd models=$model_list -rd vdd=$vdd -rd vss=$vss -rd inputs=[file join $out inputs.txt] \
-        -rd flatten=$flatten -rd top=$module -rd report=$report]
+        -rd flatten=$flatten -rd top=$module -rd report=$report -rd given=[join $netlists]]
     if {[catch {exec {*}$command 2>@1} output]} {
         if {![regexp {restoration deck: ([^\n]*?)(?: ERROR:|\n|$)} $output -> reason]} {
             set reason [lindex [lsearch -all -inline -regexp [split $output \n] ERROR] 0]
@@ -250,7 +253,7 @@ proc restoration::print {results} {
 }
 
 # markdown section of a run, with a row for each named circuit and every circuit with findings
-proc restoration::section {results command shown} {
+proc restoration::section {results command shown {notes ""}} {
     set judged 0
     set restored 0
     set findings {}
@@ -269,6 +272,9 @@ proc restoration::section {results command shown} {
         }
     }
     lappend lines "" "Findings:" "" {*}[deck::bullets $findings]
+    if {$notes ne ""} {
+        lappend lines "" $notes
+    }
     return [join $lines \n]
 }
 
@@ -277,12 +283,14 @@ proc restoration::main {arguments} {
     set defaults [dict create kit ihp-sg13g2 netlist {} lef {} block "" out ""]
     if {[catch {deck::driver_options "restoration rule" $arguments $defaults $usage} options]} {
         puts stderr $options
-        return 1
+        return 2
     }
     dict with options {}
+
+    # exit with 1 on a finding and 2 when the rule cannot run
     if {[catch {run $kit $netlist $lef $block $out} results]} {
         puts stderr "restoration rule: $results"
-        return 1
+        return 2
     }
     return [expr {[print $results] > 0}]
 }

@@ -112,3 +112,29 @@ MP8 Y node VDD VDD sg13_lv_pmos w=0.55u l=0.13u
 MN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 MP0 Y A VDD VDD sg13_lv_pmos w=0.55u l=0.13u
 .ends
+
+* evt_nsel_1 with its keeper split in two series devices, the one by the node gated by Y
+.subckt keeper_series A0 A1 S Y VDD VSS
+*.PININFO A0:I A1:I S:I Y:O VDD:B VSS:B
+MN0 sel_b S VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+MP0 sel_b S VDD VDD sg13_lv_pmos w=0.55u l=0.13u
+MN1 node sel_b A0 VSS sg13_lv_nmos w=0.74u l=0.13u
+MN2 node S A1 VSS sg13_lv_nmos w=0.74u l=0.13u
+MP1 node Y keep VDD sg13_lv_pmos w=0.15u l=0.5u
+MP2 keep VSS VDD VDD sg13_lv_pmos w=0.15u l=0.5u
+MN3 Y node VSS VSS sg13_lv_nmos w=1.04u l=0.13u
+MP3 Y node VDD VDD sg13_lv_pmos w=0.55u l=0.13u
+.ends
+
+* the same keeper with the device gated by Y on the VDD side
+.subckt keeper_series_swapped A0 A1 S Y VDD VSS
+*.PININFO A0:I A1:I S:I Y:O VDD:B VSS:B
+MN0 sel_b S VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+MP0 sel_b S VDD VDD sg13_lv_pmos w=0.55u l=0.13u
+MN1 node sel_b A0 VSS sg13_lv_nmos w=0.74u l=0.13u
+MN2 node S A1 VSS sg13_lv_nmos w=0.74u l=0.13u
+MP1 node VSS keep VDD sg13_lv_pmos w=0.15u l=0.5u
+MP2 keep Y VDD VDD sg13_lv_pmos w=0.15u l=0.5u
+MN3 Y node VSS VSS sg13_lv_nmos w=1.04u l=0.13u
+MP3 Y node VDD VDD sg13_lv_pmos w=0.55u l=0.13u
+.ends

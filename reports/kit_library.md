@@ -56,18 +56,60 @@ Made by `tclsh decks/restoration.tcl -netlist $PDK_ROOT/ihp-sg13g2/libs.ref/sg13
 
 | Circuits | Nets judged | Nets that need restoring | Findings |
 |---|---|---|---|
-| 80 | 275 | 123 | 0 |
+| 80 | 202 | 123 | 0 |
 
 | Circuit | Nets judged | Nets that need restoring | Findings |
 |---|---|---|---|
-| SG13G2_EBUFN_2 | 2 | NET4 | 0 |
-| SG13G2_MUX2_1 | 5 | NET1, NET3 | 0 |
+| SG13G2_EBUFN_2 | 1 | NET4 | 0 |
+| SG13G2_MUX2_1 | 4 | NET1, NET3 | 0 |
 | SG13G2_TIEHI | 0 |  | 0 |
 | SG13G2_TIELO | 0 |  | 0 |
 
 Findings:
 
 - none
+
+The rule of commit 81873df, before nets driven by a static CMOS stage became sources
+and series chains of pMOS became pull-ups, judged 275 nets of the kit in its
+`make kit-report` run, and 123 of them needed restoring. The same 123 nets need
+restoring now, and no finding came or went. The nets judged changed in these
+circuits:
+
+| Circuits | Judged before | Judged now | Now sources | Now inside a pull-up chain | Now without a path to a source | Judged now, not before |
+|---|---|---|---|---|---|---|
+| SG13G2_A21OI_1 | 2 | 2 | Y | | | NET2 |
+| SG13G2_A21OI_2 | 2 | 2 | Y | | | NET1 |
+| SG13G2_A21O_1, SG13G2_A21O_2 | 2 | 2 | NET1 | | | NET3 |
+| SG13G2_A221OI_1 | 4 | 4 | Y | | | NET1 |
+| SG13G2_A22OI_1 | 3 | 3 | Y | | | NET3 |
+| SG13G2_DFRBPQ_1, SG13G2_DFRBPQ_2, SG13G2_DFRBP_1, SG13G2_DFRBP_2 | 11 | 7 | DB, NET4 | NET3, NET7 | | |
+| SG13G2_DLHQ_1 | 5 | 4 | QINT | | | |
+| SG13G2_DLHRQ_1, SG13G2_DLHR_1, SG13G2_DLLRQ_1, SG13G2_DLLR_1 | 6 | 5 | QINT | | | |
+| SG13G2_EBUFN_2, SG13G2_EBUFN_4, SG13G2_EBUFN_8, SG13G2_EINVN_2, SG13G2_EINVN_4, SG13G2_EINVN_8 | 2 | 1 | | | Z | |
+| SG13G2_LGCP_1 | 6 | 5 | NET1 | | | |
+| SG13G2_MUX2_1, SG13G2_MUX2_2 | 5 | 4 | NET6 | | | |
+| SG13G2_MUX4_1 | 11 | 9 | HIGH, LOW | | | |
+| SG13G2_NOR2B_1, SG13G2_NOR2B_2, SG13G2_NOR2_1, SG13G2_NOR2_2 | 1 | 1 | Y | | | NET1 |
+| SG13G2_NOR3_1, SG13G2_NOR3_2 | 2 | 1 | Y | | | |
+| SG13G2_NOR4_1, SG13G2_NOR4_2 | 3 | 1 | Y | NET2 | | |
+| SG13G2_O21AI_1 | 3 | 2 | Y | | | |
+| SG13G2_OR2_1, SG13G2_OR2_2 | 1 | 1 | NET2 | | | NET3 |
+| SG13G2_OR3_1, SG13G2_OR3_2 | 2 | 1 | NET1 | | | |
+| SG13G2_OR4_1, SG13G2_OR4_2 | 3 | 1 | NET1 | NET3 | | |
+| SG13G2_SDFBBP_1 | 19 | 14 | DB, DBBLATCH2, DBLATCHM, PRE_Q | NET10 | | |
+| SG13G2_SDFRBPQ_1, SG13G2_SDFRBPQ_2, SG13G2_SDFRBP_2 | 16 | 11 | DB, DBBB, NET4 | NET3, NET7 | | |
+| SG13G2_SDFRBP_1 | 16 | 11 | DB, DBB, NET4 | NET3, NET7 | | |
+| SG13G2_SLGCP_1 | 6 | 4 | NET1 | NET4 | | |
+| SG13G2_XNOR2_1 | 4 | 3 | Y | | | |
+| SG13G2_XOR2_1 | 3 | 3 | NET1, X | | | NET5, NET6 |
+
+The new sources are outputs of NOR, AOI and OAI stages, the AOI-style output stage of
+the mux2 cells (NET6), and nodes where two clocked inverters meet, such as QINT of the
+latches and HIGH and LOW of sg13g2_mux4_1, because together their pMOS and nMOS
+networks share every gate. An inner net of a pMOS stack that reaches such an output
+through pMOS alone is judged now and swings fully. The pMOS stack from VDD to Z of the
+tri-state cells is a pull-up chain of Z, so Z keeps no path to a source and is not
+judged. A net inside a pull-up chain belongs to that chain and is not judged apart.
 
 ## Pin access
 
