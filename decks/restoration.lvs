@@ -201,8 +201,8 @@ def judge(circuit, inputs)
   restored = []
   (nets - sources - links).sort.each do |net|
     pullups = chains[net]
-    held = pullups.flatten.map(&:id)
-    channels = mos.reject { |device| held.include?(device.id) }
+    pullup_ids = pullups.flatten.map(&:id)
+    channels = mos.reject { |device| pullup_ids.include?(device.id) }
 
     # paths from the net that end at VSS or a source, over all devices and over pMOS alone
     search = lambda do |allowed|
