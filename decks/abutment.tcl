@@ -70,7 +70,7 @@ proc abutment::read_report {path} {
     }
     set markers {}
     foreach line [lrange $lines 1 end] {
-        if {![regexp {^marker (\S+) (pair|alone|cell) (-?\d+) (\S+) (\S+) (\S+) (\S+) (side|vdd|vss|end) (.+)$} $line -> \
+        if {![regexp {^marker (\S+) (pair|alone|cell) (-?\d+) (\S+) (\S+) (\S+) (\S+) (side|vdd|vss|end|none) (.+)$} $line -> \
                 rule kind tile a flip_a b flip_b where box]} {
             error "report $path has an unread line: $line"
         }

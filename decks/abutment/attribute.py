@@ -7,7 +7,11 @@ import sys
 import klayout.db as db
 import klayout.rdb as rdb
 
-from build import transform
+from build import PLACEMENTS, transform
+
+# a marker equals a marker of the cell alone when every edge of its box, in the cell's
+# coordinates, lies within this many um of the other's
+TOLERANCE = 0.002
 
 
 def parse_arguments():
@@ -63,20 +67,48 @@ def owner(index, box):
 
 
 def junction(tile, box):
-    """The shared edge of a tile nearest to a marker: side, vdd, vss, or end for the taps."""
+    """The junction of a tile nearest to a marker: side, vdd, vss, end beside a tap, or none
+    when every junction is more than 1.0 away."""
     centre = box.center()
+    candidates = [(abs(centre.y - tile["vdd"]), "vdd"), (abs(centre.y - tile["vss"]), "vss")]
     x_b, y_low, y_high = tile["side"]
-    candidates = []
-    if y_low <= centre.y <= y_high:
-        candidates.append((abs(centre.x - x_b), "side"))
-    for name in ("vdd", "vss"):
-        y_edge, x_left, x_right = tile[name]
-        if x_left <= centre.x <= x_right:
-            candidates.append((abs(centre.y - y_edge), name))
-    if not candidates:
-        return "end"
+    edges = [(x_b, y_low, y_high, "side")] + [(x, low, high, "end") for x, low, high in tile["ends"]]
+    for x_edge, low, high, name in edges:
+        if low <= centre.y <= high:
+            candidates.append((abs(centre.x - x_edge), name))
     distance, name = min(candidates)
-    return name if distance <= 1.0 else "end"
+    return name if distance <= 1.0 else "none"
+
+
+def corners(box):
+    return [round(value, 3) for value in (box.left, box.bottom, box.right, box.top)]
+
+
+def read_alone(path):
+    """Markers of the cells alone, by cell, flip and rule, as boxes in the cell's coordinates."""
+    try:
+        alone = json.load(open(path))
+    except (OSError, ValueError) as error:
+        fail(f"markers alone {path} do not read: {error}")
+    own = {}
+    for name, entries in alone.items():
+        for entry in entries:
+            if len(entry) != 6 or entry[1] not in PLACEMENTS:
+                fail(f"markers alone {path} hold an entry of {name} that is not RULE FLIP LEFT BOTTOM RIGHT TOP: {entry}")
+            rule, flip, *edges = entry
+            own.setdefault((name, flip, rule), []).append(edges)
+    return own
+
+
+def shown_alone(own, tile, widths, rule, box):
+    """Whether a marker, taken back into a placed cell's coordinates, equals a marker of the same
+    rule that the cell shows alone in the same flip."""
+    for name, flip, x, y in tile["cells"]:
+        local = corners(transform(flip, x, y, widths[name]).inverted() * box)
+        for edges in own.get((name, flip, rule), []):
+            if all(abs(value - other) <= TOLERANCE for value, other in zip(local, edges)):
+                return True
+    return False
 
 
 def main():
@@ -86,27 +118,29 @@ def main():
     except (OSError, ValueError) as error:
         fail(f"tile index {arguments.index} does not read: {error}")
     tiles = index["tiles"]
-    height = index["height"]
-
     widths = index["widths"]
 
-    # markers of single cells: rule and box relative to the cell, by cell
+    # markers of single cells: rule, flip and box in the cell's coordinates, by cell
     if arguments.write_alone:
         alone = {}
         for path in arguments.rdb:
             for rule, box, cell in markers(path):
+
+                # a marker that the kit's deck leaves inside the cell is in its coordinates in every flip
                 if cell != "abutment":
-                    alone.setdefault(cell, []).append([rule, None])
+                    for flip in PLACEMENTS:
+                        alone.setdefault(cell, []).append([rule, flip] + corners(box))
                     continue
                 number = owner(index, box)
                 if number is None:
                     fail(f"a marker of {rule} at {box} lies in no tile")
                 name, flip, x, y = tiles[number]["cells"][0]
-                alone.setdefault(name, []).append([rule, box.left - x, box.bottom - y, box.right - x, box.top - y])
+                local = transform(flip, x, y, widths[name]).inverted() * box
+                alone.setdefault(name, []).append([rule, flip] + corners(local))
         json.dump(alone, open(arguments.write_alone, "w"))
         print(f"abutment attribution: {sum(len(v) for v in alone.values())} markers on {len(alone)} cells alone")
         return
-    alone = json.load(open(arguments.alone)) if arguments.alone else {}
+    own = read_alone(arguments.alone) if arguments.alone else {}
 
     # each marker to the tile that holds it, and to the nearest shared edge
     lines = []
@@ -115,7 +149,7 @@ def main():
 
             # a marker that the kit's deck leaves inside one cell comes from that cell alone
             if cell != "abutment":
-                lines.append(f"marker {rule} cell -1 {cell} - {cell} - end {box.left:.3f} {box.bottom:.3f} "
+                lines.append(f"marker {rule} cell -1 {cell} - {cell} - none {box.left:.3f} {box.bottom:.3f} "
                              f"{box.right:.3f} {box.top:.3f}")
                 continue
             number = owner(index, box)
@@ -123,15 +157,9 @@ def main():
                 fail(f"a marker of {rule} at {box} lies in no tile")
             tile = tiles[number]
             where = junction(tile, box)
-            # a marker where a placed cell shows the same rule alone; a rule that the kit's deck
-            # left inside the cell alone is matched anywhere on the cell
-            kind = "pair"
-            for name, flip, x, y in tile["cells"]:
-                trans = transform(flip, x, y, widths[name])
-                for entry in alone.get(name, []):
-                    area = db.DBox(0, 0, widths[name], height) if entry[1] is None else db.DBox(*entry[1:])
-                    if entry[0] == rule and (trans * area).enlarged(0.01, 0.01).contains(box.center()):
-                        kind = "alone"
+
+            # set apart a placed cell's own marker alone, but not one merged across a junction
+            kind = "alone" if shown_alone(own, tile, widths, rule, box) else "pair"
             lines.append(f"marker {rule} {kind} {number} {tile['a']} {tile['flip_a']} {tile['b']} {tile['flip_b']} "
                          f"{where} {box.left:.3f} {box.bottom:.3f} {box.right:.3f} {box.top:.3f}")
     with open(arguments.out, "w") as handle:

@@ -16,7 +16,7 @@ def parse_arguments():
     parser.add_argument("--tap", default="", help="tap cell at both row ends (none when empty)")
     parser.add_argument("--out", required=True, help="GDS to write")
     parser.add_argument("--index", required=True, help="tile index (JSON) to write")
-    parser.add_argument("--alone", action="store_true", help="lay each cell of the pair list once, alone")
+    parser.add_argument("--alone", action="store_true", help="lay each cell of the pair list alone, once in each flip")
     parser.add_argument("--chunk", default="1/1", help="lay only part K of N of the tiles, as K/N")
     return parser.parse_args()
 
@@ -50,6 +50,7 @@ def read_pairs(path, known):
 # the four flips of an ordered pair in the R0 row, and the flip of B in the MX rows
 FLIPS = [("R0", "R0"), ("R0", "MY"), ("MY", "R0"), ("MY", "MY")]
 ROW_FLIP = {"R0": "MX", "MY": "R180"}
+PLACEMENTS = ("R0", "MY", "MX", "R180")
 
 
 def transform(flip, x, y, width):
@@ -127,24 +128,23 @@ def main():
         ties(name, trans)
         placed.append([name, flip, x, y])
 
-    # each cell once, for the markers that a cell shows alone
+    # each cell alone in every flip that the pair tiles use, for the markers that it shows by itself
     if arguments.alone:
         names = sorted({name for pair in pairs for name in pair})
-        columns = max(1, int(math.ceil(math.sqrt(len(names) * pitch_y / pitch_x))))
+        single = [(name, flip) for name in names for flip in PLACEMENTS]
+        columns = max(1, int(math.ceil(math.sqrt(len(single) * pitch_y / pitch_x))))
         tiles = []
-        for index, name in enumerate(names):
+        for index, (name, flip) in enumerate(single):
             x0 = (index % columns) * pitch_x
             y0 = (index // columns) * pitch_y + height
             placed = []
-            place(name, "R0", x0, y0)
-            tiles.append({"a": name, "b": name, "flip_a": "R0", "flip_b": "R0", "cells": placed,
-                          "box": [x0 - 1.0, y0 - height - 1.0, x0 + widths[name] + 1.0, y0 + 2 * height + 1.0],
-                          "side": [x0 + widths[name], y0, y0 + height], "vdd": [y0 + height, x0, x0],
-                          "vss": [y0, x0, x0]})
+            place(name, flip, x0, y0 + height if flip in ("MX", "R180") else y0)
+            tiles.append({"a": name, "b": name, "flip_a": flip, "flip_b": flip, "cells": placed,
+                          "box": [x0 - 1.0, y0 - height - 1.0, x0 + widths[name] + 1.0, y0 + 2 * height + 1.0]})
         target.write(arguments.out)
         json.dump({"tiles": tiles, "height": height, "widths": widths, "columns": columns,
                    "pitch": [pitch_x, pitch_y]}, open(arguments.index, "w"), indent=0)
-        print(f"abutment builder: {len(tiles)} cells alone in {arguments.out}")
+        print(f"abutment builder: {len(names)} cells alone in {len(PLACEMENTS)} flips in {arguments.out}")
         return
 
     # one tile per ordered pair and flip: row 0 holds A and B, the flipped rows above and
@@ -189,10 +189,15 @@ def main():
         for y_edge, k_rail in ((y0 + height, k_vdd), (y0, k_poly)):
             strip("activ", db.DBox(x_a, y_edge - k_active, shared, y_edge + k_active))
             strip("poly", db.DBox(x_a, y_edge - k_rail, shared, y_edge + k_rail))
+
+        # junctions for attribution, with both rails over the whole tile and tap edges only with taps
+        ends = []
+        if tap:
+            ends = [[x_a, y0 - height, y0 + 2 * height], [x_end, y0, y0 + height],
+                    [x_a + widths[b], y0 - height, y0], [x_a + widths[b], y0 + height, y0 + 2 * height]]
         tiles.append({"a": a, "b": b, "flip_a": flip_a, "flip_b": flip_b, "cells": placed,
                       "box": [x0 - 1.0, y0 - height - 1.0, x_end + tap_width + 1.0, y0 + 2 * height + 1.0],
-                      "side": [x_b, y0, y0 + height], "vdd": [y0 + height, x_a, shared],
-                      "vss": [y0, x_a, shared]})
+                      "side": [x_b, y0, y0 + height], "vdd": y0 + height, "vss": y0, "ends": ends})
 
     target.write(arguments.out)
     json.dump({"tiles": tiles, "height": height, "widths": widths, "columns": columns,

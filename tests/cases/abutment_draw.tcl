@@ -27,4 +27,10 @@ cell::generate ab_activ_close 2 {
 cell::generate ab_activ_narrow 2 {
     rect ndiff 0.40 0.50 0.50 1.00
 }
+# GatPoly bars 0.08 inside both rail edges, clear of a one-site neighbour's span in every flip,
+# so that Gat.b across each rail lies nearer the side edge than any other edge but the rail
+cell::generate ab_poly_rails 4 {
+    rect poly 0.60 0.08 1.32 0.40
+    rect poly 0.60 2.96 1.32 3.28
+}
 exit 0
