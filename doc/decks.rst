@@ -338,18 +338,36 @@ error, so the deck stops on an X call of a subcircuit that no netlist defines,
 on an M line of another model, and on a subcircuit whose text holds device
 lines when none were read.
 
-For each net the deck follows channel paths that end at VDD, VSS and the
-cell's data inputs, leaving out every pMOS between the net itself and VDD (its
-pull-ups, whatever their gate). A net with no remaining path to VDD or a data
-input, such as a static CMOS output or the inner net of a tie cell, is not
-judged. A judged net needs restoring when every such path passes an nMOS
-device. Such a net may reach only the gates of one inverter, that inverter's
-output must gate a pull-up pMOS from VDD on the net, and every pull-up on the
-net must be gated by that output. A net that needs restoring and reaches no
-gate, such as an inner node of an nMOS stack or a first-level net of a
-two-level pass tree, passes. Data inputs come from the LEF (``DIRECTION
-INPUT``) or from ``*.PININFO`` lines, and a block's from the inputs of its
-Verilog module.
+Sources swing fully and are never judged. They are VDD, the cell's data inputs
+and every net driven by a static CMOS stage: a net where a pMOS network from
+VDD and an nMOS network to VSS meet, with every gate of the pMOS network also
+gating a device of the nMOS network. Inverter, NAND, NOR and AOI outputs are
+sources, and so is the ``!A`` net of an XOR built from one nMOS node, or an
+inverter in a block that drives a pass cell's data input. Data inputs come from
+the LEF (``DIRECTION INPUT``) or from ``*.PININFO`` lines, and a block's from
+the inputs of its Verilog module.
+
+The pull-ups of any other net are the chains of pMOS in series from VDD to the
+net whose inner nets touch nothing but the chain, so a keeper split into two
+series devices is one pull-up. The deck follows channel paths from the net,
+without its pull-ups, that end at VSS or at a source. A net with no such path
+to a source, such as the inner net of a tie cell, is not judged. A judged net
+needs restoring when every such path passes an nMOS device, because it then
+rises only to VDD less a threshold. A net that needs restoring is a finding
+when:
+
+- it is a port of its circuit (a flattened block's top-level output port
+  included), because it would leave the cell unrestored;
+- it reaches a gate that is not the input of one inverter;
+- it reaches an inverter and has no pull-up;
+- a pull-up has a device that is neither gated by the inverter's output nor
+  held on by VSS, or no device gated by that output. A pull-up on a net that
+  reaches no inverter is always a finding.
+
+A net that needs restoring, reaches no gate and has no pull-up passes. Inner
+nodes of nMOS stacks and the first-level nets of a two-level pass tree are such
+nets. A net inside a pull-up chain belongs to that chain and is not judged
+apart.
 
 .. code-block:: sh
 
@@ -362,9 +380,11 @@ and the devices on its path to the nearest source::
 
    finding: NSEL_NO_PULLUP NODE (path MN1 to A0): drives the inverter to Y but has no pull-up from VDD
 
-It exits with 1 on any finding. ``OUT/report.txt`` also lists the nets that
-need restoring. Names are in upper case, as KLayout reads them, and nets of a
-flattened block carry their instance path with a dot (``SELECT.NODE``).
+It exits with 0 on no finding, 1 on a finding, and 2 when the rule cannot run
+(a missing, empty or garbled netlist, an unknown device model, an undefined
+subcircuit). ``OUT/report.txt`` also lists the nets that need restoring.
+Names are in upper case, as KLayout reads them, and nets of a flattened block
+carry their instance path with a dot (``SELECT.NODE``).
 
 ``make`` and ``make check`` run the rule on every schematic and every extracted
 netlist of the library and on ``muxrow`` flattened through the schematics, and
@@ -373,8 +393,10 @@ fail on any finding. ``make kit-report`` runs it on the kit's spice view, and
 ``pullup_removed_restoration`` of ``signoff/stress.toml`` takes the pull-up out
 of the schematic and the layout of ``evt_nsel_1`` together, extracts the cell
 again and must be found in the extracted netlist. The cases are SPICE netlists
-in ``tests/cases/restore_pass.spice`` and ``restore_fail.spice``, with two
-blocks in ``restore_block_tie.v`` and ``restore_block_no_pullup.v``.
+in ``tests/cases/restore_pass.spice`` and ``restore_fail.spice``, with the
+blocks ``restore_block_tie.v`` and ``restore_block_inverter.v`` (no finding)
+and ``restore_block_no_pullup.v`` and ``restore_block_bare.v`` (a finding
+each).
 
 Abutment
 --------
@@ -401,13 +423,45 @@ Two decks run on the array:
   these rules do.
 
 ``decks/abutment/attribute.py`` gives every marker to the tile that holds it
-and to the nearest shared edge: ``side``, ``vdd``, ``vss``, or ``end`` for the
-taps at the row ends. A marker that the kit's deck leaves inside one cell is
-the same in every placement of that cell, so it is reported once per cell
-(``inside CELL``). With ``-alone yes`` the deck first runs the kit's deck on
-each cell alone and reports markers that a cell shows by itself apart, so that
-a library that is not clean alone can still be judged by its pairs. Evtrak's
-cells are clean alone, so nothing is set apart for them.
+and to the junction of that tile nearest to the marker's centre. A junction
+more than 1.0 away is not taken.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Junction
+     - Nearest to the marker's centre
+   * - ``side``
+     - the shared side edge of A and B, within the middle row
+   * - ``vdd``
+     - the VDD rail between the middle row and the row above, anywhere along
+       the tile, including the part past A's span where the flipped cell lies
+       over B
+   * - ``vss``
+     - the VSS rail between the middle row and the row below, anywhere along
+       the tile
+   * - ``end``
+     - an edge between a tap and a cell, in any row (only with ``-tap``)
+   * - ``none``
+     - nothing within 1.0, such as in the outer half of a flipped row
+
+A marker that the kit's deck leaves inside one cell is the same in every
+placement of that cell, so it is reported once per cell (``inside CELL``) with
+the junction ``none``.
+
+With ``-alone yes`` the deck first lays each cell alone in every flip that the
+tiles place it in (R0, MY, MX and R180) and runs the kit's deck on that array.
+It keeps the rule, the flip and the box of each marker in the cell's own
+coordinates. A marker of the pair array is then set apart as one that the cell
+shows alone only when, taken back into the coordinates of a cell placed in its
+tile, it has the rule and flip of such a marker and every edge of its box lies
+within 0.002 of that marker's. The box may lie anywhere in the cell's drawn
+extent, so a marker in NWell that overhangs the cell boundary is matched too. A
+marker that the kit's deck merges across a junction with the neighbour's shapes
+has another box and stays a pair marker, even when the cell breaks the same
+rule alone. You can thus judge a library that is not clean alone by its pairs.
+Evtrak's cells are clean alone, so nothing is set apart for them.
 
 .. code-block:: sh
 
@@ -438,3 +492,10 @@ the A0 pass device of ``evt_nsel_1`` along the VSS rail to its left edge, and
 the deck must report markers beside every row cell, the tap, the fillers and
 its own mirror image included. The limit cells are drawn by
 ``tests/cases/abutment_draw.tcl`` and paired by the pair lists beside it.
+``ab_poly_rails`` beside a one-site filler gives Gat.b on both rails past the
+filler's span. ``tests/cases/abutment_kit_draw.py`` draws cells in the kit's
+row for the ``-alone yes`` cases. ``ab_kit_cut`` has its NWell cut back 0.21
+inside both side edges, and its own NW.d and NW.e markers above the VDD edge
+must be set apart beside ``ab_kit_plain``. ``ab_kit_close`` breaks Act.b
+alone, and the Act.b marker across the side edge beside its mirror image must
+stay a pair marker.

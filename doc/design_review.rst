@@ -530,7 +530,102 @@ hand.
        pull-up on a net that needs restoring must be gated by its inverter's
        output.
      - restoration tests ``restoration-2.NSEL_PULLUP_ON_S`` and
-       ``restoration-2.NSEL_PULLUP_TIED``; ``restoration-4.1`` (275 nets
-       judged and 123 that need restoring on the kit's spice view, the
-       totals that the design review's separate Python version of the rule
-       gave on the kit's CDL)
+       ``restoration-2.NSEL_PULLUP_TIED``; the 123 nets of the kit's spice
+       view that need restoring, the total that the design review's separate
+       Python version of the rule gave on the kit's CDL (``restoration-4.1``)
+
+Review of the decks on held-out cases
+-------------------------------------
+
+These rows come from netlists derived from the own selectors, run through the
+restoration rule and a separate Python version of it, from thirteen held-out
+layout cases run through the abutment deck, and from copies of two kit cells
+with the abutment bugs that were reported against earlier versions of the kit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - ``evt_nsel_1`` without its output inverter and pull-up, so that Y is
+       the pass node, passes because Y reaches no gate.
+     - high
+     - A net that needs restoring and is a port of its circuit is a finding,
+       and so is a flattened block's top-level output port.
+     - restoration tests ``restoration-2.NSEL_BARE`` (fails) beside
+       ``restoration-1.NSEL_DRAWN`` (a restored port, passes), and
+       ``restoration-3.3`` (a block output on a bare node, fails) beside
+       ``restoration-3.2``; ``evt_nnode`` when it is drawn
+       (``release1:subcell:evt_nnode``)
+   * - 25
+     - A keeper of two pMOS in series, both held on by VSS, passes, because
+       only a single device from the net to VDD counted as a pull-up.
+     - medium
+     - A chain of pMOS in series from VDD whose inner nets touch nothing
+       else is one pull-up. Each device is gated by the inverter's output or
+       held on by VSS, and at least one by the output.
+     - ``restoration-1.KEEPER_SERIES`` and
+       ``restoration-1.KEEPER_SERIES_SWAPPED`` (one device gated by Y, in
+       either place, pass), ``restoration-2.KEEPER_HELD`` and
+       ``restoration-2.KEEPER_ON_S`` (fail), ``restoration-1.5``
+   * - 26
+     - A pull-up gated by S on a net that needs restoring but reaches no
+       inverter is never judged.
+     - medium
+     - The pull-ups of every net that needs restoring are judged, and a
+       pull-up on a net that reaches no inverter is a finding.
+     - ``restoration-2.NMUX4_LOW_PULLUP`` (fails) beside
+       ``restoration-1.NMUX4_LEVELS`` (passes)
+   * - 27
+     - A GatPoly end of ``evt_tgsel_1`` 0.08 above its VSS edge gives four
+       Gat.b markers named ``side``, because they lie on the rail past cell
+       A's span.
+     - low
+     - A marker on a rail belongs to that rail's junction wherever it lies
+       along the tile.
+     - abutment tests ``abutment-2.5`` (``ab_poly_rails`` beside a one-site
+       filler gives Gat.b named ``vdd`` and ``vss`` in all four flips) and
+       ``abutment-2.6`` (``junction()`` on markers past A's span)
+   * - 28
+     - With row 26 fixed, the ``!A`` net of a correct ``evt_nxor2_1`` is
+       flagged, because its own pMOS counts as a pull-up gated by A. An
+       inverter in a block that drives an nMOS data input is flagged the
+       same way.
+     - high
+     - A net driven by a static CMOS stage (every gate of its pMOS network
+       also gates its nMOS network) is a source and is not judged. Only the
+       other pMOS chains from VDD to a net are its pull-ups.
+     - ``restoration-1.4`` and ``restoration-1.NXOR2_RESTORED`` (pass),
+       ``restoration-2.NXOR2_STAGE_ON_B`` (its pMOS gated by B, fails),
+       ``restoration-3.2`` (a block with inverters on nMOS data inputs,
+       passes); the kit's spice view keeps no finding
+       (``restoration-4.0``), with its changed totals explained in
+       ``reports/kit_library.md``
+   * - 31
+     - A copy of ``sg13g2_ebufn_2`` with its NWell cut back 0.21 inside both
+       side edges keeps its own 128 NW.d and NW.e markers in the NWell above
+       the VDD edge as pair markers, because a marker is matched to the
+       cell's markers alone only inside its prBoundary plus 0.01. They are
+       named ``end`` in a run without taps.
+     - medium
+     - Markers alone are matched by their box over the cell's whole drawn
+       extent, and ``end`` is named only where a tap is placed (``none``
+       elsewhere).
+     - ``abutment-2.7`` (the kit-like ``ab_kit_cut`` beside ``ab_kit_plain``
+       with ``-alone yes``, no taps); the kit run of ``make kit-report``
+   * - 32
+     - A marker of a rule that a cell shows alone is set apart anywhere on
+       that cell, by rule name, so a real pair fault of the same rule is
+       hidden in a kit run.
+     - medium
+     - A marker is set apart only when, in the coordinates and flip of a cell
+       placed in its tile, its rule and box equal a marker of that cell alone
+       within 0.002. The cells alone are laid in all four flips.
+     - ``abutment-2.8`` (Act.b across the side edge of ``ab_kit_close``
+       beside its mirror image stays a pair marker, though the cell breaks
+       Act.b alone) and ``abutment-2.6`` (the match by box, rule and flip)
