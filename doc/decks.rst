@@ -367,7 +367,10 @@ when:
 A net that needs restoring, reaches no gate and has no pull-up passes. Inner
 nodes of nMOS stacks and the first-level nets of a two-level pass tree are such
 nets. A net inside a pull-up chain belongs to that chain and is not judged
-apart.
+apart. A keeper with devices in parallel is no chain, so the net between its
+parts is judged alone and its devices gated by the inverter's output are
+findings, although the keeper restores the node (listed miss
+``miss-restoration-1.0``).
 
 .. code-block:: sh
 
