@@ -534,11 +534,11 @@ hand.
        view that need restoring, the total that the design review's separate
        Python version of the rule gave on the kit's CDL (``restoration-4.1``)
 
-Review of the decks on held-out cases
--------------------------------------
+Review of the decks on further cases
+-----------------------------------
 
 These rows come from netlists derived from the own selectors, run through the
-restoration rule and a separate Python version of it, from thirteen held-out
+restoration rule and a separate Python version of it, from thirteen further
 layout cases run through the abutment deck, and from copies of two kit cells
 with the abutment bugs that were reported against earlier versions of the kit.
 
