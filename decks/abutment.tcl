@@ -26,11 +26,14 @@ proc abutment::tools {kit} {
 }
 
 # the shell command of the kit's DRC deck on the array of a folder; the deck exits with 1 on
-# any violation, so its finish is read from its last line, and a run that stops before it fails
+# any violation, so its finish is read from its last line, and a run that stops before it fails.
+# KLayout runs one thread per deck process (--density_thr sets the threads of every rule deck),
+# because each chunk is one job already, and with a thread per CPU in six jobs at once
+# KLayout's deep mode stopped with a segmentation fault in 4 of 24 chunks of the kit's array.
 proc abutment::drc_command {python deck folder parts} {
     set output [file join $folder drc.out]
     return "{ $python $deck --path=[file join $folder abutment.gds] --topcell=abutment\
-        --run_dir=[file join $folder drc] --no_density --mp=$parts >$output 2>&1; true; }\
+        --run_dir=[file join $folder drc] --no_density --mp=$parts --density_thr=1 >$output 2>&1; true; }\
         && grep -q 'Total DRC Run time' $output && test -f [file join $folder drc abutment_abutment_full.lyrdb]"
 }
 
