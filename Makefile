@@ -63,9 +63,17 @@ $(EXTRACTED) &: $(GDS) $(ALL_CELLS:%=cells/%.spice) signoff/evtrak.toml
 	@mkdir -p build/log
 	signoff extract signoff/evtrak.toml $(ALL_CELLS) >build/log/extract.log 2>&1 || { cat build/log/extract.log; exit 1; }
 
+# one side-state screen per cell, at the screen corner of char/settings.tcl, whose choice
+# every corner takes
+build/char/screen/%.dict: build/extracted/%.spice $(CHAR) $(CORNER_FILES)
+	@mkdir -p build/log/char
+	@log=build/log/char/$*_screen.log; \
+	tclsh char/char.tcl $* screen >$$log 2>&1 || { tail -20 $$log; exit 1; }; \
+	tail -1 $$log
+
 # one characterisation run per cell and corner, then one library per corner
 define corner_rules
-build/char/$(1)/%.dict: build/extracted/%.spice build/lef/%.lef $$(CHAR) $$(CORNER_FILES)
+build/char/$(1)/%.dict: build/extracted/%.spice build/lef/%.lef build/char/screen/%.dict $$(CHAR) $$(CORNER_FILES)
 	@mkdir -p build/log/char
 	@log=build/log/char/$$*_$(1).log; \
 	tclsh char/char.tcl $$* $(1) >$$$$log 2>&1 || { tail -20 $$$$log; exit 1; }; \
@@ -190,9 +198,15 @@ build/extracted/sg13g2_%.spice:
 	signoff extract signoff/evtrak.toml sg13g2_$* >build/log/extract_sg13g2_$*.log 2>&1 || { cat build/log/extract_sg13g2_$*.log; exit 1; }
 
 define kit_rules
-build/compare/%/$(1).dict: build/extracted/$(1).spice $$(CHAR) $$(CORNER_FILES)
+build/compare/screen/$(1).dict: build/extracted/$(1).spice $$(CHAR) $$(CORNER_FILES)
 	@mkdir -p build/log/char
-	tclsh char/char.tcl $(1) $$* -netlist $$< -lef $$(KIT_LEF) -out $$@ -run build/compare/$$*/$(1) \
+	tclsh char/char.tcl $(1) screen -netlist $$< -out $$@ -run build/compare/screen/$(1) \
+		>build/log/char/$(1)_screen.log 2>&1 || { tail -20 build/log/char/$(1)_screen.log; exit 1; }
+
+build/compare/%/$(1).dict: build/extracted/$(1).spice build/compare/screen/$(1).dict $$(CHAR) $$(CORNER_FILES)
+	@mkdir -p build/log/char
+	tclsh char/char.tcl $(1) $$* -netlist $$< -lef $$(KIT_LEF) -screen build/compare/screen/$(1).dict \
+		-out $$@ -run build/compare/$$*/$(1) \
 		>build/log/char/$(1)_$$*.log 2>&1 || { tail -20 build/log/char/$(1)_$$*.log; exit 1; }
 endef
 $(foreach cell,$(KIT_CELLS),$(eval $(call kit_rules,$(cell))))
@@ -210,7 +224,8 @@ build/compare/%/ebufn.txt: build/compare/%/sg13g2_ebufn_2.dict build/char/%/evt_
 	cat $@
 
 compare: $(COMPARE_CORNERS:%=build/compare/%/selectors.txt) $(COMPARE_CORNERS:%=build/compare/%/ebufn.txt)
-.SECONDARY: $(foreach corner,$(COMPARE_CORNERS),$(KIT_CELLS:%=build/compare/$(corner)/%.dict))
+.SECONDARY: $(foreach corner,screen $(COMPARE_CORNERS),$(KIT_CELLS:%=build/compare/$(corner)/%.dict)) \
+	$(ALL_CELLS:%=build/char/screen/%.dict)
 
 # copy the rebuilt abstracts over the committed ones
 views: all

@@ -7,13 +7,53 @@ namespace eval cells {
 # a cell with logic: each output pin and its function in Liberty syntax
 proc cells::logic {name outputs args} {
     variable table
-    dict set table $name [dict create class logic outputs $outputs half_ns 2.0 {*}$args]
+    dict set table $name [dict create class logic outputs $outputs settle_ns 2.0 {*}$args]
 }
 
 # a cell with no logic: tap or filler
 proc cells::physical {name class} {
     variable table
     dict set table $name [dict create class $class outputs {}]
+}
+
+# settling time after the input ramp in each half period of a cell's runs at a corner, as
+# {ns ns/pF}: a fixed time and a time per pF of load. settle_ns holds one such value for every
+# corner, or a dict of corner names and default; a lone number has no time per load.
+proc cells::settle {description corner} {
+    set spec [dict get $description settle_ns]
+    if {[string is double -strict [lindex $spec 0]]} {
+        set value $spec
+    } elseif {[llength $spec] % 2 != 0} {
+        error "cells: settling time '$spec' is neither a value nor a dict of corners"
+    } elseif {[dict exists $spec $corner]} {
+        set value [dict get $spec $corner]
+    } elseif {[dict exists $spec default]} {
+        set value [dict get $spec default]
+    } else {
+        error "cells: settling time '$spec' has neither $corner nor default"
+    }
+    if {[llength $value] == 1} {
+        lappend value 0.0
+    }
+    if {[llength $value] != 2} {
+        error "cells: settling time '$value' at $corner is not {ns ns/pF}"
+    }
+    lassign $value base per_pf
+    foreach number [list $base $per_pf] {
+        if {![string is double -strict $number] || [regexp -nocase {inf|nan} $number] || $number < 0} {
+            error "cells: settling time '$value' at $corner has '$number', not a number of 0 or more"
+        }
+    }
+    if {$base <= 0} {
+        error "cells: settling time '$value' at $corner has no fixed part"
+    }
+    return [list $base $per_pf]
+}
+
+# a cell's whole half period at a corner, input transition and load, in ns
+proc cells::half_period {description corner slew load} {
+    lassign [cells::settle $description $corner] base per_pf
+    return [expr {[settings::ramp $slew] + $base + $per_pf * $load}]
 }
 
 proc cells::get {name} {
@@ -28,9 +68,12 @@ proc cells::get {name} {
 cells::logic evt_inv_1 {Y "!A"}
 cells::logic evt_tgsel_1 {Y "!((S&A1)|(!S&A0))"}
 
-# The restored node creeps up to VDD less a threshold before the pull-up takes over, about 5 ns at
-# ss, 1.08 V, -40 C with 10 fF, so each half period is long enough for Y to settle within 2% of its rail.
-cells::logic evt_nsel_1 {Y "!((S&A1)|(!S&A0))"} half_ns 12.0
+# The restored node creeps up to VDD less a threshold before the pull-up takes over. At ss,
+# 1.08 V, -40 C, Y falls within 2% of its rail 3.3 ns after a fast input edge with 1 fF and
+# 10.2 ns with 40 fF, so each half period leaves 4 ns and 0.2 ns per fF after the input ramp.
+# The other corners are 3 to 10 times quicker.
+cells::logic evt_nsel_1 {Y "!((S&A1)|(!S&A0))"} \
+    settle_ns {slow_1p08V_m40C {4.0 200.0} slow_1p08V_125C 5.0 default 3.0}
 
 # tri-state buffer, floating while TE_B is high
 cells::logic evt_ebufn_1 {Z "A"} three_state {Z "TE_B"}

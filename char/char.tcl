@@ -70,9 +70,9 @@ proc char::static_currents {supply state pin levels} {
 }
 
 # figures of one arc over a list of points
-proc char::run_arc {run cell ports corner netlist pin output sense state points half supply} {
+proc char::run_arc {run cell ports corner netlist pin output sense state points settle supply} {
     set vdd [dict get $corner vdd]
-    lassign [spice::arc_deck $cell $ports $corner $netlist $pin $output $sense $state $points $half] deck times
+    lassign [spice::arc_deck $cell $ports $corner $netlist $pin $output $sense $state $points $settle] deck times
     set tag [join [list $pin $output {*}[string map {" " ""} $state]] _]
     set folder [file join $run arc_${tag}_[llength $points]]
     puts "  ngspice: $cell $pin to $output, side state {$state}, [llength $points] points"
@@ -86,8 +86,8 @@ proc char::run_arc {run cell ports corner netlist pin output sense state points 
     set leaks [char::static_currents $supply $state $pin {1 0}]
 
     set result {}
-    foreach raw [spice::parse $log $keys [llength $points]] point $points {
-        if {[catch {measure::arc_point $raw $vdd $sense [lindex $point 1] $times $leaks} figures]} {
+    foreach raw [spice::parse $log $keys [llength $points]] point $points point_times $times {
+        if {[catch {measure::arc_point $raw $vdd $sense [lindex $point 1] $point_times $leaks} figures]} {
             error "$cell $pin to $output at slew [lindex $point 0] ns, load [lindex $point 1] pF: $figures (run in $folder)"
         }
         lappend result $figures
@@ -96,7 +96,7 @@ proc char::run_arc {run cell ports corner netlist pin output sense state points 
 }
 
 # energy and input charge of a toggle in one hidden state, at every input transition
-proc char::run_toggle {run cell ports corner netlist pin outputs state half supply {three_state {}}} {
+proc char::run_toggle {run cell ports corner netlist pin outputs state settle supply {three_state {}}} {
     set vdd [dict get $corner vdd]
     set load [lindex $settings::loads 0]
 
@@ -104,7 +104,7 @@ proc char::run_toggle {run cell ports corner netlist pin outputs state half supp
     set leaks [char::static_currents $supply $state $pin {1 0}]
 
     lassign [spice::toggle_deck $cell $ports $corner $netlist $pin [dict keys $outputs] $state \
-        $settings::slews $load $half] deck times
+        $settings::slews $load $settle] deck times
     set tag [join [list $pin {*}[string map {" " ""} $state]] _]
     set folder [file join $run toggle_$tag]
     puts "  ngspice: $cell $pin toggle, hidden state {$state}, [llength $settings::slews] transitions"
@@ -126,8 +126,8 @@ proc char::run_toggle {run cell ports corner netlist pin outputs state half supp
     }
 
     set result {}
-    foreach raw [spice::parse $log $keys [llength $settings::slews]] slew $settings::slews {
-        if {[catch {measure::toggle_point $raw $vdd $times $leaks $levels} figures]} {
+    foreach raw [spice::parse $log $keys [llength $settings::slews]] slew $settings::slews point_times $times {
+        if {[catch {measure::toggle_point $raw $vdd $point_times $leaks $levels} figures]} {
             error "$cell $pin toggle in {$state} at slew $slew ns: $figures (run in $folder)"
         }
         lappend result $figures
@@ -159,7 +159,7 @@ proc char::enable_states {function condition pin inputs} {
 }
 
 # enable and disable figures of a three-state output for one enable pin, in every side state
-proc char::run_three_state {run cell ports corner netlist pin output function condition inputs half supply} {
+proc char::run_three_state {run cell ports corner netlist pin output function condition inputs settle supply} {
     set vdd [dict get $corner vdd]
     set points [char::grid]
     set keys {d1 s1 q1 q2 c1 c2 b1 e1 b2}
@@ -170,15 +170,15 @@ proc char::run_three_state {run cell ports corner netlist pin output function co
         set leaks [char::static_currents $supply $state $pin [list [expr {!$disabled}] $disabled]]
 
         # enable edge at every table point, then the disable edge with the output floating
-        lassign [spice::enable_deck $cell $ports $corner $netlist $pin $output $state $points $half \
+        lassign [spice::enable_deck $cell $ports $corner $netlist $pin $output $state $points $settle \
             $disabled $value] deck times
         set folder [file join $run enable_$tag]
         puts "  ngspice: $cell $pin enabling $output, side state {$state}, [llength $points] points"
         set log [spice::run $folder $deck]
         set enable {}
-        foreach raw [spice::parse $log $keys [llength $points]] point $points {
+        foreach raw [spice::parse $log $keys [llength $points]] point $points point_times $times {
             lassign $point slew point_load
-            if {[catch {measure::enable_point $raw $vdd $value $disabled $point_load $times $leaks} figures]} {
+            if {[catch {measure::enable_point $raw $vdd $value $disabled $point_load $point_times $leaks} figures]} {
                 error "$cell $pin enabling $output at slew $slew ns, load $point_load pF: $figures (run in $folder)"
             }
             lappend enable $figures
@@ -186,7 +186,7 @@ proc char::run_three_state {run cell ports corner netlist pin output function co
 
         # disable edge with the output held, one run per input transition
         set deck [spice::disable_deck $cell $ports $corner $netlist $pin $output $state \
-            $settings::slews $half $disabled]
+            $settings::slews $settle $disabled]
         set folder [file join $run disable_$tag]
         puts "  ngspice: $cell $pin disabling $output, side state {$state}, [llength $settings::slews] transitions"
         set log [spice::run $folder $deck]
@@ -259,7 +259,7 @@ proc char::three_state_tables {runs} {
 }
 
 # capacitance of a three-state output while it floats: the largest over the floating states
-proc char::float_capacitance {run cell ports corner netlist output condition inputs half} {
+proc char::float_capacitance {run cell ports corner netlist output condition inputs settle} {
     set states {}
     foreach vector [logic::vectors $inputs] {
         if {[logic::value $condition $vector]} {
@@ -269,7 +269,7 @@ proc char::float_capacitance {run cell ports corner netlist output condition inp
     if {![llength $states]} {
         error "char: $output of $cell never floats"
     }
-    set deck [spice::float_deck $cell $ports $corner $netlist $output $inputs $states $half]
+    set deck [spice::float_deck $cell $ports $corner $netlist $output $inputs $states $settle]
     set folder [file join $run float_$output]
     puts "  ngspice: $cell $output floating, [llength $states] states"
     set log [spice::run $folder $deck]
@@ -305,57 +305,106 @@ proc char::edge_tables {figures edges} {
     return $result
 }
 
-# tables of one arc and sense: the slowest side state of each output edge
-# without when, and the fastest state with its own when where the screen finds
-# it far enough ahead; returns default, own, screen and runs
-proc char::tabulate {arc states} {
+# screen the side states of one arc and sense at the four corner points of the table;
+# returns the states and each output edge's decision
+proc char::screen_arc {arc states} {
     set run_arc [list char::run_arc [dict get $arc run] [dict get $arc cell] [dict get $arc ports] \
         [dict get $arc corner] [dict get $arc netlist] [dict get $arc pin] [dict get $arc output] \
         [dict get $arc sense]]
-    set half [dict get $arc half]
+    if {[llength $states] < 2} {
+        error "char: [dict get $arc pin] to [dict get $arc output] has [llength $states] side states, nothing to screen"
+    }
+    set corners [screen::corner_points $settings::slews $settings::loads]
+    set screened [dict create]
+    foreach state $states {
+        dict set screened $state [{*}$run_arc $state $corners [dict get $arc settle] [dict get $arc supply]]
+    }
+    set screen [dict create states $states]
+    foreach edge {rise fall} {
+        set delays [dict create]
+        dict for {state figures} $screened {
+            dict set delays $state [char::column $figures delay_$edge]
+        }
+        set decision [screen::decide $delays]
+        dict set screen $edge $decision
+        dict with decision {
+            puts [format "  screen: %s to %s %s, %s output, slowest %s %.1f ps, fastest %s %.1f ps, gap %.1f ps %.1f%%, %s" \
+                [dict get $arc pin] [dict get $arc output] [dict get $arc sense] $edge \
+                [logic::when $slowest] [expr {[dict get $means $slowest] * 1000.0}] \
+                [logic::when $fastest] [expr {[dict get $means $fastest] * 1000.0}] \
+                $gap_ps $gap_pct [expr {$split ? "when table" : "no when table"}]]
+        }
+    }
+    return $screen
+}
+
+# the screen's decision for one arc and sense, which must have been made over the same states
+proc char::screen_entry {screen arc states} {
+    set key [list [dict get $arc output] [dict get $arc pin] [dict get $arc sense]]
+    if {![dict exists $screen groups $key]} {
+        error "char: the screen of [dict get $arc cell] has no decision for $key"
+    }
+    set entry [dict get $screen groups $key]
+    foreach name {states rise fall} {
+        if {![dict exists $entry $name]} {
+            error "char: the screen decision for $key has no $name"
+        }
+    }
+    if {[dict get $entry states] ne $states} {
+        error "char: the screen decision for $key was made over the states {[dict get $entry states]}, not {$states}"
+    }
+    foreach edge {rise fall} {
+        foreach name {slowest fastest split} {
+            if {![dict exists $entry $edge $name]} {
+                error "char: the screen decision for $key has no $edge $name"
+            }
+        }
+        foreach name {slowest fastest} {
+            if {[dict get $entry $edge $name] ni $states} {
+                error "char: the screen decision for $key names the $edge $name state {[dict get $entry $edge $name]}, which is not one of its states"
+            }
+        }
+        if {[dict get $entry $edge split] ni {0 1}} {
+            error "char: the screen decision for $key has split '[dict get $entry $edge split]'"
+        }
+    }
+    return $entry
+}
+
+# tables of one arc and sense: the slowest side state of each output edge without when,
+# as the screen found it, and, where own is 1 and the screen found the fastest state far
+# enough ahead, the fastest state with its own when; returns default, own, screen and runs
+proc char::tabulate {arc states screen own_tables} {
+    set run_arc [list char::run_arc [dict get $arc run] [dict get $arc cell] [dict get $arc ports] \
+        [dict get $arc corner] [dict get $arc netlist] [dict get $arc pin] [dict get $arc output] \
+        [dict get $arc sense]]
+    set settle [dict get $arc settle]
     set supply [dict get $arc supply]
     if {![llength $states]} {
         error "char: [dict get $arc pin] to [dict get $arc output] has no side state"
     }
 
-    # screen at the four table corners where there is a choice
+    # the screened choice where there is one
     set chosen [dict create rise [lindex $states 0] fall [lindex $states 0]]
     set own {}
-    set screen {}
+    set entry {}
     if {[llength $states] > 1} {
-        set corners [screen::corner_points $settings::slews $settings::loads]
-        set screened [dict create]
-        foreach state $states {
-            dict set screened $state [{*}$run_arc $state $corners $half $supply]
-        }
-        set screen [dict create states $states]
+        set entry [char::screen_entry $screen $arc $states]
         foreach edge {rise fall} {
-            set delays [dict create]
-            dict for {state figures} $screened {
-                dict set delays $state [char::column $figures delay_$edge]
-            }
-            set decision [screen::decide $delays]
-            dict set screen $edge $decision
-            dict with decision {
-                dict set chosen $edge $slowest
-                if {$split && $fastest ni $own} {
-                    lappend own $fastest
-                }
-                puts [format "  screen: %s to %s %s, %s output, slowest %s %.1f ps, fastest %s %.1f ps, gap %.1f ps %.1f%%, %s" \
-                    [dict get $arc pin] [dict get $arc output] [dict get $arc sense] $edge \
-                    [logic::when $slowest] [expr {[dict get $means $slowest] * 1000.0}] \
-                    [logic::when $fastest] [expr {[dict get $means $fastest] * 1000.0}] \
-                    $gap_ps $gap_pct [expr {$split ? "when table" : "no when table"}]]
+            dict set chosen $edge [dict get $entry $edge slowest]
+            set fastest [dict get $entry $edge fastest]
+            if {$own_tables && [dict get $entry $edge split] && $fastest ni $own} {
+                lappend own $fastest
             }
         }
-        dict set screen when [lmap state $own {logic::when $state}]
+        dict set entry when [lmap state $own {logic::when $state}]
     }
 
     # full tables, one run per state
     set runs [dict create]
     foreach state [concat [dict values $chosen] $own] {
         if {![dict exists $runs $state]} {
-            dict set runs $state [{*}$run_arc $state [char::grid] $half $supply]
+            dict set runs $state [{*}$run_arc $state [char::grid] $settle $supply]
         }
     }
     set default [dict create when "" conditions [lmap state $states {logic::when $state}]]
@@ -364,14 +413,14 @@ proc char::tabulate {arc states} {
         dict set default state_$edge $state
         set default [dict merge $default [char::edge_tables [dict get $runs $state] $edge]]
     }
-    set own_tables {}
+    set tables {}
     foreach state $own {
         set when [logic::when $state]
-        lappend own_tables [dict merge \
+        lappend tables [dict merge \
             [dict create when $when conditions [list $when] state_rise $state state_fall $state] \
             [char::edge_tables [dict get $runs $state] {rise fall}]]
     }
-    return [dict create default $default own $own_tables screen $screen runs $runs]
+    return [dict create default $default own $tables screen $entry runs $runs]
 }
 
 # capacitance of a pin: the largest of its side states at the stated point, and the range over every point
@@ -397,8 +446,8 @@ proc char::pin_capacitance {stated_rise stated_fall rise_values fall_values} {
     return $figures
 }
 
-# characterise one logic cell at one corner
-proc char::logic_cell {cell description corner netlist run} {
+# ports, inputs and three-state conditions of a logic cell
+proc char::cell_pins {cell description netlist} {
     set ports [spice::ports $netlist $cell]
     set outputs [dict keys [dict get $description outputs]]
     foreach port [concat $outputs $spice::supplies] {
@@ -412,8 +461,6 @@ proc char::logic_cell {cell description corner netlist run} {
             lappend inputs $port
         }
     }
-    set half [dict get $description half_ns]
-    set vdd [dict get $corner vdd]
     set three_state [dict create]
     if {[dict exists $description three_state]} {
         set three_state [dict get $description three_state]
@@ -424,8 +471,13 @@ proc char::logic_cell {cell description corner netlist run} {
         }
         logic::check_inputs $condition [lindex [logic::names $condition] 0] $inputs
     }
+    return [list $ports $inputs $three_state]
+}
 
-    # leakage at every input vector
+# leakage at every input vector; returns the leakage of each vector's when and the
+# supply current of each vector
+proc char::leakage_run {cell ports corner netlist inputs run} {
+    set vdd [dict get $corner vdd]
     set vectors [logic::vectors $inputs]
     puts "  ngspice: $cell leakage, [llength $vectors] vectors"
     set log [spice::run [file join $run leakage] \
@@ -436,15 +488,13 @@ proc char::logic_cell {cell description corner netlist run} {
         lappend leakage [list [logic::when $vector] [measure::leakage $raw $vdd $vector]]
         dict set supply [char::vector_key $vector] [dict get $raw vdd]
     }
+    return [list $leakage $supply]
+}
 
-    # table point at which pin capacitance is stated
-    lassign $settings::capacitance_point row column
-    set index [expr {($row - 1) * [llength $settings::loads] + $column - 1}]
-
-    # arcs: screen the side states of each input and sense, tabulate the slowest
-    set arcs {}
-    set screens {}
-    set capacitance [dict create]
+# arcs of a cell: each output, input and sense with the side states in which the input
+# switches the output, leaving out states where a three-state output floats
+proc char::arc_groups {cell description inputs three_state} {
+    set groups {}
     dict for {output function} [dict get $description outputs] {
         foreach pin $inputs {
             if {$pin ni [logic::names $function]} {
@@ -464,26 +514,72 @@ proc char::logic_cell {cell description corner netlist run} {
                 }
                 dict lappend by_sense $sense $state
             }
-            set arc [dict create cell $cell ports $ports corner $corner netlist $netlist \
-                pin $pin output $output half $half supply $supply run $run]
             dict for {sense states} $by_sense {
-                dict set arc sense $sense
-                set tabulated [char::tabulate $arc $states]
-                foreach tables [concat [list [dict get $tabulated default]] [dict get $tabulated own]] {
-                    lappend arcs [dict create output $output pin $pin sense $sense {*}$tables]
-                }
-                if {[dict size [dict get $tabulated screen]]} {
-                    lappend screens [dict create output $output pin $pin sense $sense \
-                        {*}[dict get $tabulated screen]]
-                }
+                lappend groups [list $output $pin $sense $states]
+            }
+        }
+    }
+    return $groups
+}
 
-                # input charge over every full run, and at the stated point of each
-                dict for {state run_figures} [dict get $tabulated runs] {
-                    foreach edge {rise fall} {
-                        dict lappend capacitance ${edge}_$pin {*}[char::column $run_figures cap_$edge]
-                        dict lappend capacitance stated_${edge}_$pin [dict get [lindex $run_figures $index] cap_$edge]
-                    }
-                }
+# screen the side states of every arc of a logic cell that has more than one, at the
+# corner given; returns the corner's name and the decision of each arc, keyed by its
+# output, pin and sense
+proc char::screen_cell {cell description corner netlist run} {
+    lassign [char::cell_pins $cell $description $netlist] ports inputs three_state
+    set settle [cells::settle $description [dict get $corner name]]
+    set groups [dict create]
+    set supply {}
+    foreach group [char::arc_groups $cell $description $inputs $three_state] {
+        lassign $group output pin sense states
+        if {[llength $states] < 2} {
+            continue
+        }
+        if {$supply eq ""} {
+            lassign [char::leakage_run $cell $ports $corner $netlist $inputs $run] - supply
+        }
+        set arc [dict create cell $cell ports $ports corner $corner netlist $netlist \
+            pin $pin output $output sense $sense settle $settle supply $supply run $run]
+        dict set groups [list $output $pin $sense] [char::screen_arc $arc $states]
+    }
+    return [dict create corner [dict get $corner name] groups $groups]
+}
+
+# characterise one logic cell at one corner, with the side states that the screen chose
+proc char::logic_cell {cell description corner netlist run screen} {
+    lassign [char::cell_pins $cell $description $netlist] ports inputs three_state
+    set settle [cells::settle $description [dict get $corner name]]
+    lassign [char::leakage_run $cell $ports $corner $netlist $inputs $run] leakage supply
+
+    # when tables of the fastest states only in the library where hold is checked
+    set own_tables [expr {[dict get $corner name] eq $settings::hold_corner}]
+
+    # table point at which pin capacitance is stated
+    lassign $settings::capacitance_point row column
+    set index [expr {($row - 1) * [llength $settings::loads] + $column - 1}]
+
+    # arcs: tabulate the slowest side state of each input and sense
+    set arcs {}
+    set screens {}
+    set capacitance [dict create]
+    foreach group [char::arc_groups $cell $description $inputs $three_state] {
+        lassign $group output pin sense states
+        set arc [dict create cell $cell ports $ports corner $corner netlist $netlist \
+            pin $pin output $output sense $sense settle $settle supply $supply run $run]
+        set tabulated [char::tabulate $arc $states $screen $own_tables]
+        foreach tables [concat [list [dict get $tabulated default]] [dict get $tabulated own]] {
+            lappend arcs [dict create output $output pin $pin sense $sense {*}$tables]
+        }
+        if {[dict size [dict get $tabulated screen]]} {
+            lappend screens [dict create output $output pin $pin sense $sense \
+                screened_at [dict get $screen corner] {*}[dict get $tabulated screen]]
+        }
+
+        # input charge over every full run, and at the stated point of each
+        dict for {state run_figures} [dict get $tabulated runs] {
+            foreach edge {rise fall} {
+                dict lappend capacitance ${edge}_$pin {*}[char::column $run_figures cap_$edge]
+                dict lappend capacitance stated_${edge}_$pin [dict get [lindex $run_figures $index] cap_$edge]
             }
         }
     }
@@ -494,7 +590,7 @@ proc char::logic_cell {cell description corner netlist run} {
         set function [dict get $description outputs $output]
         foreach pin [logic::names $condition] {
             set runs [char::run_three_state $run $cell $ports $corner $netlist $pin $output \
-                $function $condition $inputs $half $supply]
+                $function $condition $inputs $settle $supply]
             dict set tristate $output pins $pin [char::three_state_tables $runs]
             foreach entry $runs {
                 set figures [dict get $entry enable]
@@ -506,7 +602,7 @@ proc char::logic_cell {cell description corner netlist run} {
         }
         dict set tristate $output condition $condition
         dict set tristate $output capacitance \
-            [char::float_capacitance $run $cell $ports $corner $netlist $output $condition $inputs $half]
+            [char::float_capacitance $run $cell $ports $corner $netlist $output $condition $inputs $settle]
     }
 
     # pin capacitance at the stated point, and its range over the table
@@ -525,7 +621,7 @@ proc char::logic_cell {cell description corner netlist run} {
     foreach pin $inputs {
         foreach state [logic::hidden_states [dict get $description outputs] $pin $inputs $three_state] {
             set figures [char::run_toggle $run $cell $ports $corner $netlist $pin \
-                [dict get $description outputs] $state $half $supply $three_state]
+                [dict get $description outputs] $state $settle $supply $three_state]
             set entry [dict create pin $pin state $state when [logic::when $state]]
             foreach key {energy_rise energy_fall cap_rise cap_fall} {
                 dict set entry $key [char::column $figures $key]
@@ -538,47 +634,157 @@ proc char::logic_cell {cell description corner netlist run} {
         leakage $leakage arcs $arcs screens $screens hidden $hidden three_state $tristate]
 }
 
-# characterise a cell at a corner and write its figures as a Tcl dict
+# the largest output transition of a cell's figures, in ns, as {value where}: every
+# transition table of every arc, enable and disable, since each goes into the library
+proc char::largest_slew {figures} {
+    set largest ""
+    set where ""
+    set tables {}
+    foreach arc [dict get $figures arcs] {
+        set name "[dict get $arc pin] to [dict get $arc output]"
+        if {[dict get $arc when] ne ""} {
+            append name " when [dict get $arc when]"
+        }
+        lappend tables $name $arc
+    }
+    dict for {output entry} [dict get $figures three_state] {
+        dict for {pin tables_of_pin} [dict get $entry pins] {
+            foreach kind {enable disable} {
+                lappend tables "$pin $kind $output" [dict get $tables_of_pin $kind]
+            }
+        }
+    }
+    foreach {name table} $tables {
+        foreach edge {rise fall} {
+            if {![dict exists $table slew_$edge]} {
+                error "char: $name has no $edge transition table"
+            }
+            set values [dict get $table slew_$edge]
+            if {[llength $values] != [llength $settings::slews] * [llength $settings::loads]} {
+                error "char: $name has [llength $values] $edge transitions, not a full table"
+            }
+            set position 0
+            foreach value $values {
+                if {![string is double -strict $value] || [regexp -nocase {inf|nan} $value]} {
+                    error "char: $name has $edge transition '$value'"
+                }
+                if {$largest eq "" || $value > $largest} {
+                    set largest $value
+                    set row [expr {$position / [llength $settings::loads]}]
+                    set column [expr {$position % [llength $settings::loads]}]
+                    set where [format "%s, %s output, input transition %g ns, load %g pF" $name $edge \
+                        [lindex $settings::slews $row] [lindex $settings::loads $column]]
+                }
+                incr position
+            }
+        }
+    }
+    return [list $largest $where]
+}
+
+# an output transition past the top of the corner's input-transition index fails, because a
+# cell that it drives would be timed beyond its tables
+proc char::check_slews {cell corner_name figures} {
+    lassign [char::largest_slew $figures] largest where
+    if {$largest eq ""} {
+        return ""
+    }
+    set top [lindex $settings::slews end]
+    if {$largest > $top} {
+        error [format "%s at %s: output transition %g ns (%s) passes the top of the corner's input-transition index, %g ns; raise the index of %s in char/settings.tcl" \
+            $cell $corner_name $largest $where $top $corner_name]
+    }
+    return $largest
+}
+
+# read the screen file of a cell, which must be whole
+proc char::read_screen {path cell} {
+    if {![file readable $path]} {
+        error "char: cannot read the screen $path of $cell; make it with 'tclsh char/char.tcl $cell screen'"
+    }
+    set in [open $path]
+    set text [read $in]
+    close $in
+    if {[catch {dict size $text}] || ![dict exists $text cell] || ![dict exists $text corner]
+            || ![dict exists $text groups] || [catch {dict size [dict get $text groups]}]} {
+        error "char: the screen $path is not a screen file"
+    }
+    if {[dict get $text cell] ne $cell} {
+        error "char: the screen $path is of [dict get $text cell], not $cell"
+    }
+    if {[dict get $text corner] ne $settings::screen_corner} {
+        error "char: the screen $path was made at [dict get $text corner], not at the screen corner $settings::screen_corner"
+    }
+    return $text
+}
+
+# write a dict as a file, whole or not at all
+proc char::write_dict {path value} {
+    file mkdir [file dirname $path]
+    set out [open $path.tmp w]
+    puts $out $value
+    close $out
+    file rename -force $path.tmp $path
+}
+
+# characterise a cell at a corner and write its figures as a Tcl dict, or with the corner
+# 'screen', screen its side states at the screen corner and write the decisions
 proc char::main {argv} {
     variable root
     if {[llength $argv] % 2 != 0 || [llength $argv] < 2} {
-        error "usage: char.tcl CELL CORNER ?-out FILE? ?-netlist FILE? ?-lef FILE? ?-limits FILE? ?-run FOLDER?"
+        error "usage: char.tcl CELL CORNER|screen ?-out FILE? ?-netlist FILE? ?-lef FILE? ?-limits FILE? ?-run FOLDER? ?-screen FILE?"
     }
     set argv [lassign $argv cell corner_name]
+    set screening [expr {$corner_name eq "screen"}]
     set options [dict create \
         -limits  [file join $root signoff evtrak.toml] \
         -netlist [file join $root build extracted $cell.spice] \
         -lef     [file join $root build lef $cell.lef] \
         -out     [file join $root build char $corner_name $cell.dict] \
-        -run     [file join $root build char $corner_name $cell]]
+        -run     [file join $root build char $corner_name $cell] \
+        -screen  [file join $root build char screen $cell.dict]]
     foreach {option value} $argv {
         if {![dict exists $options $option]} {
             error "char: unknown option $option"
         }
         dict set options $option $value
     }
+    if {$screening} {
+        set corner_name $settings::screen_corner
+    }
 
     set description [cells::get $cell]
     set corner [corners::find [dict get $options -limits] $corner_name]
-    lassign [char::lef_size [dict get $options -lef] $cell] width height
-    set result [dict create cell $cell corner $corner class [dict get $description class] \
-        area [expr {$width * $height}]]
-
-    puts "char: $cell at $corner_name"
+    settings::use_corner $corner_name
+    set spice::count [dict create runs 0 points 0]
     set start [clock milliseconds]
-    if {[dict get $description class] eq "logic"} {
-        set result [dict merge $result [char::logic_cell $cell $description $corner \
-            [dict get $options -netlist] [dict get $options -run]]]
+
+    if {$screening} {
+        puts "char: $cell screened at $corner_name"
+        set result [dict create cell $cell corner $corner_name groups {}]
+        if {[dict get $description class] eq "logic"} {
+            set result [dict merge $result [char::screen_cell $cell $description $corner \
+                [dict get $options -netlist] [dict get $options -run]]]
+        }
+        set what "screened"
+    } else {
+        lassign [char::lef_size [dict get $options -lef] $cell] width height
+        set result [dict create cell $cell corner $corner class [dict get $description class] \
+            area [expr {$width * $height}] index [dict create slews $settings::slews loads $settings::loads]]
+        puts "char: $cell at $corner_name"
+        if {[dict get $description class] eq "logic"} {
+            set screen [char::read_screen [dict get $options -screen] $cell]
+            set result [dict merge $result [char::logic_cell $cell $description $corner \
+                [dict get $options -netlist] [dict get $options -run] $screen]]
+            set largest [char::check_slews $cell $corner_name $result]
+            puts [format "char: largest output transition %g ns, index top %g ns" $largest [lindex $settings::slews end]]
+        }
+        set what "done"
     }
 
-    set path [dict get $options -out]
-    file mkdir [file dirname $path]
-    set out [open $path.tmp w]
-    puts $out $result
-    close $out
-    file rename -force $path.tmp $path
-    puts [format "char: %s at %s done in %.1f s" $cell $corner_name \
-        [expr {([clock milliseconds] - $start) / 1000.0}]]
+    char::write_dict [dict get $options -out] $result
+    puts [format "char: %s at %s %s in %.1f s, %d ngspice runs, %d points" $cell $corner_name $what \
+        [expr {([clock milliseconds] - $start) / 1000.0}] [dict get $spice::count runs] [dict get $spice::count points]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

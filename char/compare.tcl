@@ -108,6 +108,16 @@ proc compare::main {argv} {
     if {[dict get $own corner name] ne [dict get $kit corner name]} {
         error "compare: $own_path is at [dict get $own corner name], $kit_path at [dict get $kit corner name]"
     }
+    foreach figures [list $own $kit] path [list $own_path $kit_path] {
+        if {![dict exists $figures index slews] || ![dict exists $figures index loads]} {
+            error "compare: $path names no table index"
+        }
+    }
+    if {[dict get $own index] ne [dict get $kit index]} {
+        error "compare: $own_path and $kit_path were characterised on different indices"
+    }
+    set settings::slews [dict get $own index slews]
+    set settings::loads [dict get $own index loads]
     set own_point [compare::point $own $own_pin $own_output $row $column]
     set kit_point [compare::point $kit $kit_pin $kit_output $row $column]
 

@@ -404,21 +404,34 @@ proc liberty::main {argv} {
         if {[catch {dict size $result}]} {
             error "liberty: $file holds no cell figures"
         }
-        foreach key {cell corner class area} {
+        foreach key {cell corner class area index} {
             if {![dict exists $result $key]} {
                 error "liberty: $file has no $key"
+            }
+        }
+        foreach key {slews loads} {
+            if {![dict exists $result index $key]} {
+                error "liberty: the index of $file has no $key"
             }
         }
         lappend results $result
     }
 
-    # every cell must come from the same corner
+    # every cell must come from the same corner, on the same index
     set corner [dict get [lindex $results 0] corner]
+    set index [dict get [lindex $results 0] index]
     foreach result $results {
         if {[dict get $result corner] ne $corner} {
             error "liberty: [dict get $result cell] is from corner [dict get $result corner name], not [dict get $corner name]"
         }
+        if {[dict get $result index] ne $index} {
+            error "liberty: [dict get $result cell] was characterised on the index {[dict get $result index]}, not {$index}"
+        }
     }
+    settings::check_index [dict get $index slews] "input transition"
+    settings::check_index [dict get $index loads] "output load"
+    set settings::slews [dict get $index slews]
+    set settings::loads [dict get $index loads]
 
     file mkdir [file dirname $path]
     set out [open $path.tmp w]

@@ -49,13 +49,33 @@ proc spice::instance {cell ports} {
     return "xdut [join $ports] $cell"
 }
 
-# window times of a two-edge run in ns: both edges, the end of the second window, and the end
-# of the run one print step later, so that a measurement at the window's end stays inside the run
-proc spice::windows {half} {
+# window times of a two-edge run at one input transition and load, in ns: both edges, the end
+# of the second window, the end of the run one print step later, so that a measurement at the
+# window's end stays inside the run, and the print step. Each half period is the input ramp and
+# then the cell's settling time, settle, given as {ns ns/pF} for a time that grows with the load.
+proc spice::windows {settle slew load} {
+    lassign $settle base per_pf
+    set step [settings::step $slew]
     set t1 $settings::lead_ns
-    set t2 [expr {$t1 + $half}]
-    set t3 [expr {$t1 + 2 * $half}]
-    return [list $t1 $t2 $t3 [expr {$t3 + $settings::step_ns}]]
+    set t2 [expr {$t1 + $base + $per_pf * $load + [settings::ramp $slew]}]
+    set t3 [expr {2 * $t2 - $t1}]
+    return [list $t1 $t2 $t3 [expr {$t3 + $step}] $step]
+}
+
+# source of an input that leaves one level at the first edge and returns at the second,
+# with the ramp and the second edge as parameters of the run
+proc spice::edge_source {name pin from to} {
+    return "$name $pin 0 pwl(0 $from ${settings::lead_ns}n $from '${settings::lead_ns}n+ramp' $to second $to 'second+ramp' $from)"
+}
+
+# control lines that set up one point: input ramp, second edge, parameters, and the run
+proc spice::point_run {slew t2 run_end step {params {}}} {
+    set lines [list "alterparam ramp=[settings::ramp $slew]n" "alterparam second=${t2}n"]
+    foreach {name value} $params {
+        lappend lines "alterparam $name=$value"
+    }
+    lappend lines "reset" "tran ${step}n ${run_end}n"
+    return $lines
 }
 
 # measurement levels in V: input and output thresholds, and the lower and upper slew levels
@@ -102,18 +122,17 @@ proc spice::slew_measure {key output edge start lower upper} {
 }
 
 # deck of one arc: the input rises and then falls at every table point
-# returns the deck text and the window times
-proc spice::arc_deck {cell ports corner netlist pin output sense state points half} {
-    lassign [spice::windows $half] t1 t2 t3 run_end
+# returns the deck text and the window times {t1 t2 t3} of each point
+proc spice::arc_deck {cell ports corner netlist pin output sense state points settle} {
     lassign [spice::levels [dict get $corner vdd]] mid out_mid lower upper
 
     set lines [spice::header "$cell $pin to $output, [dict get $corner name]" $corner $netlist]
-    lappend lines ".param ramp=0.1n cload=1f"
+    lappend lines ".param ramp=0.1n second=2n cload=1f"
     lappend lines [spice::instance $cell $ports]
     lappend lines "cload $output 0 {cload}"
 
     # related input and side inputs
-    lappend lines "vin_$pin $pin 0 pwl(0 0 ${t1}n 0 '${t1}n+ramp' {vdd} ${t2}n {vdd} '${t2}n+ramp' 0)"
+    lappend lines [spice::edge_source vin_$pin $pin 0 "{vdd}"]
     lappend lines {*}[spice::side_sources $state]
 
     # output edges of the two windows
@@ -125,12 +144,13 @@ proc spice::arc_deck {cell ports corner netlist pin output sense state points ha
 
     lappend lines ".control" "set noaskquit"
     set index 0
+    set times {}
     foreach point $points {
         lassign $point slew load
         incr index
-        set ramp [settings::ramp $slew]
-        lappend lines "alterparam ramp=${ramp}n" "alterparam cload=${load}p" "reset"
-        lappend lines "tran ${settings::step_ns}n ${run_end}n"
+        lassign [spice::windows $settle $slew $load] t1 t2 t3 run_end step
+        lappend times [list $t1 $t2 $t3]
+        lappend lines {*}[spice::point_run $slew $t2 $run_end $step [list cload ${load}p]]
         set echo "echo evtchar $index"
         foreach window {1 2} start [list $t1 $t2] stop [list $t2 $t3] edge $edges input {rise fall} {
             lappend lines "meas tran d$window trig v($pin) val=$mid td=${start}n $input=1 targ v($output) val=$out_mid td=${start}n $edge=1"
@@ -146,31 +166,31 @@ proc spice::arc_deck {cell ports corner netlist pin output sense state points ha
         lappend lines $echo
     }
     lappend lines "quit" ".endc" ".end"
-    return [list [join $lines \n] [list $t1 $t2 $t3]]
+    return [list [join $lines \n] $times]
 }
 
 # deck of one input toggled in a state where no output moves, one point per input transition
-# returns the deck text and the window times
-proc spice::toggle_deck {cell ports corner netlist pin outputs state slews load half} {
-    lassign [spice::windows $half] t1 t2 t3 run_end
-
+# returns the deck text and the window times {t1 t2 t3} of each point
+proc spice::toggle_deck {cell ports corner netlist pin outputs state slews load settle} {
     set lines [spice::header "$cell $pin toggle, [dict get $corner name]" $corner $netlist]
-    lappend lines ".param ramp=0.1n"
+    lappend lines ".param ramp=0.1n second=2n"
     lappend lines [spice::instance $cell $ports]
     foreach output $outputs {
         lappend lines "cload_$output $output 0 ${load}p"
     }
 
     # toggled input and side inputs
-    lappend lines "vin_$pin $pin 0 pwl(0 0 ${t1}n 0 '${t1}n+ramp' {vdd} ${t2}n {vdd} '${t2}n+ramp' 0)"
+    lappend lines [spice::edge_source vin_$pin $pin 0 "{vdd}"]
     lappend lines {*}[spice::side_sources $state]
 
     lappend lines ".control" "set noaskquit"
     set index 0
+    set times {}
     foreach slew $slews {
         incr index
-        lappend lines "alterparam ramp=[settings::ramp $slew]n" "reset"
-        lappend lines "tran ${settings::step_ns}n ${run_end}n"
+        lassign [spice::windows $settle $slew $load] t1 t2 t3 run_end step
+        lappend times [list $t1 $t2 $t3]
+        lappend lines {*}[spice::point_run $slew $t2 $run_end $step]
         set echo "echo evtchar $index"
         foreach window {1 2} start [list $t1 $t2] stop [list $t2 $t3] {
             lappend lines "meas tran q$window integ i(vvdd) from=${start}n to=${stop}n"
@@ -188,38 +208,39 @@ proc spice::toggle_deck {cell ports corner netlist pin outputs state slews load 
         lappend lines $echo
     }
     lappend lines "quit" ".endc" ".end"
-    return [list [join $lines \n] [list $t1 $t2 $t3]]
+    return [list [join $lines \n] $times]
 }
 
 # deck of the enable pin of a three-state output: the pin enables the output at the first
 # edge and disables it at the second, in one side state, at every table point. The output
 # starts at the other rail from the level that it is enabled to.
-# returns the deck text and the window times
-proc spice::enable_deck {cell ports corner netlist pin output state points half disabled value} {
+# returns the deck text and the window times {t1 t2 t3} of each point
+proc spice::enable_deck {cell ports corner netlist pin output state points settle disabled value} {
     set vdd [dict get $corner vdd]
-    lassign [spice::windows $half] t1 t2 t3 run_end
     lassign [spice::levels $vdd] mid out_mid lower upper
 
     set lines [spice::header "$cell $pin enabling $output, [dict get $corner name]" $corner $netlist]
-    lappend lines ".param ramp=0.1n cload=1f"
+    lappend lines ".param ramp=0.1n second=2n cload=1f"
     lappend lines [spice::instance $cell $ports]
     lappend lines "cload $output 0 {cload}"
     lappend lines ".ic v($output)=[expr {$value ? 0 : $vdd}]"
 
     # enable pin from its disabled level and back, side inputs held
     lassign [spice::pin_levels $disabled] off on
-    lappend lines "vin_$pin $pin 0 pwl(0 $off ${t1}n $off '${t1}n+ramp' $on ${t2}n $on '${t2}n+ramp' $off)"
+    lappend lines [spice::edge_source vin_$pin $pin $off $on]
     lappend lines {*}[spice::side_sources $state]
     set input_edge  [expr {$disabled ? "fall" : "rise"}]
     set output_edge [expr {$value ? "rise" : "fall"}]
 
     lappend lines ".control" "set noaskquit"
     set index 0
+    set times {}
     foreach point $points {
         lassign $point slew load
         incr index
-        lappend lines "alterparam ramp=[settings::ramp $slew]n" "alterparam cload=${load}p" "reset"
-        lappend lines "tran ${settings::step_ns}n ${run_end}n"
+        lassign [spice::windows $settle $slew $load] t1 t2 t3 run_end step
+        lappend times [list $t1 $t2 $t3]
+        lappend lines {*}[spice::point_run $slew $t2 $run_end $step [list cload ${load}p]]
         lappend lines "meas tran d1 trig v($pin) val=$mid td=${t1}n $input_edge=1 targ v($output) val=$out_mid td=${t1}n $output_edge=1"
         lappend lines [spice::slew_measure s1 $output $output_edge $t1 $lower $upper]
         set echo "echo evtchar $index d1=\$&d1 s1=\$&s1"
@@ -236,15 +257,13 @@ proc spice::enable_deck {cell ports corner netlist pin output state points half 
         lappend lines $echo
     }
     lappend lines "quit" ".endc" ".end"
-    return [list [join $lines \n] [list $t1 $t2 $t3]]
+    return [list [join $lines \n] $times]
 }
 
 # deck of the disable edge of a three-state output, one point per input transition.
 # The output is held at VDD/2 by a source, so the driver that the pin turns off carries
 # a steady current before the edge; the load takes no part.
-proc spice::disable_deck {cell ports corner netlist pin output state slews half disabled} {
-    lassign [spice::windows $half] t1 t2
-    set run_end [expr {$t2 + $settings::step_ns}]
+proc spice::disable_deck {cell ports corner netlist pin output state slews settle disabled} {
     set mid [lindex [spice::levels [dict get $corner vdd]] 0]
 
     set lines [spice::header "$cell $pin disabling $output, [dict get $corner name]" $corner $netlist]
@@ -252,7 +271,7 @@ proc spice::disable_deck {cell ports corner netlist pin output state slews half 
     lappend lines [spice::instance $cell $ports]
     lappend lines "vhold $output 0 {vdd/2}"
     lassign [spice::pin_levels $disabled] off on
-    lappend lines "vin_$pin $pin 0 pwl(0 $on ${t1}n $on '${t1}n+ramp' $off)"
+    lappend lines "vin_$pin $pin 0 pwl(0 $on ${settings::lead_ns}n $on '${settings::lead_ns}n+ramp' $off)"
     lappend lines {*}[spice::side_sources $state]
     set input_edge [expr {$disabled ? "rise" : "fall"}]
 
@@ -260,8 +279,9 @@ proc spice::disable_deck {cell ports corner netlist pin output state slews half 
     set index 0
     foreach slew $slews {
         incr index
+        lassign [spice::windows $settle $slew 0.0] t1 t2 - - step
         lappend lines "alterparam ramp=[settings::ramp $slew]n" "reset"
-        lappend lines "tran ${settings::step_ns}n ${run_end}n"
+        lappend lines "tran ${step}n [expr {$t2 + $step}]n"
         lappend lines "meas tran on find i(vhold) at=${t1}n"
         lappend lines "meas tran off find i(vhold) at=${t2}n"
         foreach {key share} [list cut 0.1 upper [expr {$settings::slew_upper / 100.0}] lower [expr {$settings::slew_lower / 100.0}]] {
@@ -279,9 +299,10 @@ proc spice::disable_deck {cell ports corner netlist pin output state slews half 
 
 # deck of the charge that a three-state output takes while it floats, one run per side state,
 # swung by a source from 0 to VDD and back
-proc spice::float_deck {cell ports corner netlist output inputs states half} {
-    lassign [spice::windows $half] t1 t2 - run_end
-    set ramp [settings::ramp [lindex $settings::slews 1]]
+proc spice::float_deck {cell ports corner netlist output inputs states settle} {
+    set slew [lindex $settings::slews 1]
+    lassign [spice::windows $settle $slew 0.0] t1 t2 - run_end step
+    set ramp [settings::ramp $slew]
 
     # charge only over each ramp and a short settling time, so leakage adds little
     set end1 [expr {$t1 + $ramp + 0.1}]
@@ -297,7 +318,7 @@ proc spice::float_deck {cell ports corner netlist output inputs states half} {
     foreach state $states {
         incr index
         lappend lines {*}[spice::input_vector $state $vdd]
-        lappend lines "tran ${settings::step_ns}n ${run_end}n"
+        lappend lines "tran ${step}n ${run_end}n"
         lappend lines "meas tran c1 integ i(vswing) from=${t1}n to=${end1}n"
         lappend lines "meas tran c2 integ i(vswing) from=${t2}n to=${end2}n"
         lappend lines "echo evtchar $index c1=\$&c1 c2=\$&c2"
@@ -329,9 +350,17 @@ proc spice::leakage_deck {cell ports corner netlist inputs vectors} {
     return [join $lines \n]
 }
 
+# ngspice runs and transient points of this process, for the cost of characterisation
+namespace eval spice {
+    variable count [dict create runs 0 points 0]
+}
+
 # run a deck in its own folder with one thread; returns the log
 proc spice::run {folder deck} {
+    variable count
     set models [spice::models_dir]
+    dict incr count runs
+    dict incr count points [regexp -all -line {^tran } $deck]
     file delete -force $folder
     file mkdir $folder
     set out [open [file join $folder deck.sp] w]

@@ -181,7 +181,9 @@ proc sizing::measure {cell netlist corner_name folder name} {
     set corner [corners::find $limits $corner_name]
     puts "sizing: $name at $corner_name"
     set description [cells::get $cell]
-    set result [char::logic_cell $cell $description $corner $netlist [file join $folder $corner_name]]
+    set run [file join $folder $corner_name]
+    set screen [char::screen_cell $cell $description $corner $netlist $run]
+    set result [char::logic_cell $cell $description $corner $netlist $run $screen]
     set result [dict merge $result [dict create cell $cell corner $corner area 0]]
     set output [lindex [dict keys [dict get $description outputs]] 0]
     set rows {}

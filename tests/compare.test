@@ -20,6 +20,7 @@ proc figures {args} {
         slew_rise [table_with 0.050] slew_fall [table_with 0.035] \
         energy_rise [table_with 0.002] energy_fall [table_with 0.001]]
     return [dict create cell own corner {name typ_1p20V_25C vdd 1.2} area 4.0 \
+        index [dict create slews $settings::default_slews loads $settings::loads] \
         inputs {A {rise 0.005 fall 0.003}} leakage {{!A 100.0} {A 300.0}} \
         arcs [list {*}$args $arc]]
 }
@@ -94,5 +95,26 @@ test compare-1.10 {two corners are not compared} -body {
     set kit [dict replace [figures] corner {name slow_1p08V_125C vdd 1.08}]
     compare::main [list [write_figures own [figures]] A Y [write_figures kit $kit] A Y 2 3]
 } -returnCodes error -match glob -result {*is at typ_1p20V_25C*slow_1p08V_125C*}
+
+test compare-1.11 {figures on two indices are not compared} -body {
+    set kit [figures]
+    dict set kit index slews {0.01 0.04 0.1 0.3 0.8}
+    compare::main [list [write_figures own [figures]] A Y [write_figures kit $kit] A Y 2 3]
+} -returnCodes error -match glob -result {*characterised on different indices*}
+
+test compare-1.12 {figures without an index fail} -body {
+    set kit [dict remove [figures] index]
+    compare::main [list [write_figures own [figures]] A Y [write_figures kit $kit] A Y 2 3]
+} -returnCodes error -match glob -result {*names no table index*}
+
+test compare-1.13 {the input transition of the compared point is read from the figures' index} -body {
+    set own [figures]
+    dict set own index slews {0.01 0.05 0.1 0.3 0.8}
+    set kit [figures]
+    dict set kit index slews {0.01 0.05 0.1 0.3 0.8}
+    set output [exec tclsh [file join $root char compare.tcl] [write_figures own $own] A Y \
+        [write_figures kit $kit] A Y 2 3]
+    regexp -inline {input transition \S+ ps} $output
+} -result {{input transition 50 ps}}
 
 cleanupTests

@@ -98,12 +98,12 @@ test driven-2.0 {with ideal data sources the bench gives the slow select tables 
 } -result {positive_rise 1 positive_fall 1 negative_rise 1 negative_fall 1}
 
 # The same bench on evt_nsel_1 at slow_1p08V_m40C, where its slow select edge takes
-# about 4 ns, so each S edge gets the cell's own half period from char/cells.tcl.
+# about 4 ns, so each S edge gets the cell's own half period at 40 ps and 10 fF from char/cells.tcl.
 test driven-2.1 {with ideal data sources the bench gives the cold select tables of evt_nsel_1 back} -body {
     set corner [corners::find [file join $root signoff evtrak.toml] slow_1p08V_m40C]
     set deck [driven::select_deck evt_nsel_1 [file join $root build extracted evt_nsel_1.spice] \
         evt_inv_1 [file join $root build extracted evt_inv_1.spice] $corner 0.04 0.01 \
-        [dict get [cells::get evt_nsel_1] half_ns]]
+        [cells::half_period [cells::get evt_nsel_1] slow_1p08V_m40C 0.04 0.01]]
     set delays [driven::delays [spice::run [file join $driven_work nsel_cold] $deck]]
     set out [open [file join $driven_work nsel_cold.dict] w]
     puts $out $delays

@@ -3,6 +3,8 @@
 package require tcltest
 namespace import -force tcltest::*
 
+source [file join $root char libread.tcl]
+
 set slew_work [file join $work slew]
 file mkdir $slew_work
 
@@ -63,5 +65,69 @@ test slew-1.0 {the chain through evt_nsel_1 is timed at both slow corners, slowe
     puts [format "  slew: chain arrival %.3f ns at slow_1p08V_m40C, %.3f ns at slow_1p08V_125C" $cold $hot]
     expr {$cold > $hot && $hot > 0}
 } -result 1
+
+test slew-2.0 {a chain through evt_nsel_1 keeps every pin within max_transition at both slow corners} -body {
+    set report {}
+    foreach corner {slow_1p08V_m40C slow_1p08V_125C} {
+        set over [dict get [sta_chain $corner] over]
+        puts "  slew: $corner, over the limit: $over"
+        lappend report $corner [llength $over]
+    }
+    set report
+} -result {slow_1p08V_m40C 0 slow_1p08V_125C 0}
+
+# every transition table under a Liberty group, at any depth
+proc transition_tables {group} {
+    set result {}
+    foreach child [lindex $group 3] {
+        if {[lindex $child 0] ne "group"} {
+            continue
+        }
+        if {[lindex $child 1] in {rise_transition fall_transition}} {
+            lappend result $child
+        } else {
+            lappend result {*}[transition_tables $child]
+        }
+    }
+    return $result
+}
+
+# The libraries as built, read apart from the characteriser: the top of each index, the
+# library's max_transition and the largest transition in its tables
+proc library_slews {corner} {
+    global root
+    set in [open [file join $root build lib evtrak_$corner.lib]]
+    set library [libread::parse [read $in]]
+    close $in
+    set template [lindex [libread::groups $library lu_table_template] 0]
+    set index ""
+    foreach child [lindex $template 3] {
+        if {[lindex $child 0] eq "complex" && [lindex $child 1] eq "index_1"} {
+            set index [lmap value [split [lindex $child 2 0] ,] {string trim $value}]
+        }
+    }
+    set largest 0.0
+    set tables [transition_tables $library]
+    foreach table $tables {
+        foreach row [libread::table $table] {
+            set largest [expr {max($largest, [tcl::mathfunc::max {*}$row])}]
+        }
+    }
+    return [dict create top [lindex $index end] max_transition [libread::attribute $library default_max_transition] \
+        largest $largest tables [llength $tables]]
+}
+
+test slew-2.1 {each library's index reaches its largest output transition, and its max_transition is the index's top} -body {
+    set report {}
+    foreach corner [exec tclsh [file join $root char corners.tcl] [file join $root signoff evtrak.toml]] {
+        set figures [library_slews $corner]
+        dict with figures {
+            puts [format "  slew: %s, index top %g ns, max_transition %g ns, largest transition %g ns in %d tables" \
+                $corner $top $max_transition $largest $tables]
+            lappend report $corner [expr {$tables > 0 && $largest <= $top && $max_transition == $top}]
+        }
+    }
+    set report
+} -result {typ_1p20V_25C 1 slow_1p08V_125C 1 fast_1p32V_m40C 1 slow_1p08V_m40C 1}
 
 cleanupTests

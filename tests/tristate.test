@@ -348,6 +348,7 @@ proc tristate_figures {} {
         pins [dict create TE_B [char::three_state_tables $runs]]]]
     return [dict create cell ebufn_case class logic area 12.9 \
         corner [corners::find $::tristate_limits typ_1p20V_25C] \
+        index [dict create slews $settings::default_slews loads $settings::loads] \
         inputs [dict create A $pin TE_B $pin] outputs {Z "A"} \
         leakage {{!A&!TE_B 120.0} {!A&TE_B 90.0} {A&!TE_B 100.0} {A&TE_B 100.0}} \
         arcs [list $arc] hidden $hidden three_state $three_state]
