@@ -4,10 +4,13 @@ namespace eval cells {
     variable table [dict create]
 }
 
-# a cell with logic: each output pin and its function in Liberty syntax
+# a cell with logic: each output pin and its function in Liberty syntax. By default each half
+# period leaves 0.5 ns and 50 ns/pF of load after the input ramp: at ss, 1.08 V, -40 C the
+# slowest CMOS output of the library, Z of evt_ebufn_1, comes within 2% of its rail 0.14 ns
+# after a fast edge with 1 fF and 1.38 ns with 40 fF.
 proc cells::logic {name outputs args} {
     variable table
-    dict set table $name [dict create class logic outputs $outputs settle_ns 2.0 {*}$args]
+    dict set table $name [dict create class logic outputs $outputs settle_ns {0.5 50.0} {*}$args]
 }
 
 # a cell with no logic: tap or filler
@@ -70,10 +73,10 @@ cells::logic evt_tgsel_1 {Y "!((S&A1)|(!S&A0))"}
 
 # The restored node creeps up to VDD less a threshold before the pull-up takes over. At ss,
 # 1.08 V, -40 C, Y falls within 2% of its rail 3.3 ns after a fast input edge with 1 fF and
-# 10.2 ns with 40 fF, so each half period leaves 4 ns and 0.2 ns per fF after the input ramp.
-# The other corners are 3 to 10 times quicker.
+# 10.2 ns with 40 fF, so each half period leaves 4 ns and 200 ns/pF after the input ramp. At
+# ss, 1.08 V, 125 C it takes 0.8 ns and 2.5 ns; the typical and fast corners are quicker still.
 cells::logic evt_nsel_1 {Y "!((S&A1)|(!S&A0))"} \
-    settle_ns {slow_1p08V_m40C {4.0 200.0} slow_1p08V_125C 5.0 default 3.0}
+    settle_ns {slow_1p08V_m40C {4.0 200.0} slow_1p08V_125C {1.0 80.0} default {0.5 50.0}}
 
 # tri-state buffer, floating while TE_B is high
 cells::logic evt_ebufn_1 {Z "A"} three_state {Z "TE_B"}
