@@ -95,8 +95,12 @@ proc char::run_arc {run cell ports corner netlist pin output sense state points 
     return $result
 }
 
-# energy and input charge of a toggle in one hidden state, at every input transition
-proc char::run_toggle {run cell ports corner netlist pin outputs state settle supply {three_state {}}} {
+# energy and input charge of a toggle in one hidden state, at every input transition of the
+# table or at those given
+proc char::run_toggle {run cell ports corner netlist pin outputs state settle supply {three_state {}} {slews ""}} {
+    if {$slews eq ""} {
+        set slews $settings::slews
+    }
     set vdd [dict get $corner vdd]
     set load [lindex $settings::loads 0]
 
@@ -104,10 +108,10 @@ proc char::run_toggle {run cell ports corner netlist pin outputs state settle su
     set leaks [char::static_currents $supply $state $pin {1 0}]
 
     lassign [spice::toggle_deck $cell $ports $corner $netlist $pin [dict keys $outputs] $state \
-        $settings::slews $load $settle] deck times
+        $slews $load $settle] deck times
     set tag [join [list $pin {*}[string map {" " ""} $state]] _]
-    set folder [file join $run toggle_$tag]
-    puts "  ngspice: $cell $pin toggle, hidden state {$state}, [llength $settings::slews] transitions"
+    set folder [file join $run toggle_${tag}_[llength $slews]]
+    puts "  ngspice: $cell $pin toggle, hidden state {$state}, [llength $slews] transitions"
     set log [spice::run $folder $deck]
 
     # output levels, which the toggle must leave alone
@@ -126,7 +130,7 @@ proc char::run_toggle {run cell ports corner netlist pin outputs state settle su
     }
 
     set result {}
-    foreach raw [spice::parse $log $keys [llength $settings::slews]] slew $settings::slews point_times $times {
+    foreach raw [spice::parse $log $keys [llength $slews]] slew $slews point_times $times {
         if {[catch {measure::toggle_point $raw $vdd $point_times $leaks $levels} figures]} {
             error "$cell $pin toggle in {$state} at slew $slew ns: $figures (run in $folder)"
         }
@@ -542,7 +546,52 @@ proc char::screen_cell {cell description corner netlist run} {
             pin $pin output $output sense $sense settle $settle supply $supply run $run]
         dict set groups [list $output $pin $sense] [char::screen_arc $arc $states]
     }
-    return [dict create corner [dict get $corner name] groups $groups]
+
+    # hidden states of each input, toggled at the first and last input transition
+    set hidden [dict create]
+    set ends [list [lindex $settings::slews 0] [lindex $settings::slews end]]
+    foreach pin $inputs {
+        set states [logic::hidden_states [dict get $description outputs] $pin $inputs $three_state]
+        if {[llength $states] < 2} {
+            continue
+        }
+        if {$supply eq ""} {
+            lassign [char::leakage_run $cell $ports $corner $netlist $inputs $run] - supply
+        }
+        set energies [dict create]
+        foreach state $states {
+            set figures [char::run_toggle $run $cell $ports $corner $netlist $pin \
+                [dict get $description outputs] $state $settle $supply $three_state $ends]
+            dict set energies $state [concat [char::column $figures energy_rise] [char::column $figures energy_fall]]
+        }
+        set shared [screen::hidden_groups $energies]
+        puts [format "  screen: %s toggle, %d hidden states in %d energy groups: %s" $pin [llength $states] \
+            [llength $shared] [join [lmap group $shared {join [lmap state $group {logic::when $state}] |}] ", "]]
+        dict set hidden $pin [dict create states $states groups $shared]
+    }
+    return [dict create corner [dict get $corner name] groups $groups hidden $hidden]
+}
+
+# the hidden states of an input that share one energy table, as the screen grouped them
+proc char::hidden_entry {screen pin states} {
+    if {[llength $states] < 2} {
+        return [lmap state $states {list $state}]
+    }
+    if {![dict exists $screen hidden $pin]} {
+        error "char: the screen has no hidden-state groups of $pin"
+    }
+    set entry [dict get $screen hidden $pin]
+    if {![dict exists $entry states] || ![dict exists $entry groups]} {
+        error "char: the hidden-state screen of $pin has no states or groups"
+    }
+    if {[dict get $entry states] ne $states} {
+        error "char: the hidden-state screen of $pin was made over the states {[dict get $entry states]}, not {$states}"
+    }
+    set grouped [concat {*}[dict get $entry groups]]
+    if {[lsort $grouped] ne [lsort $states] || [llength $grouped] != [llength $states]} {
+        error "char: the hidden-state groups of $pin do not hold each of its states once"
+    }
+    return [dict get $entry groups]
 }
 
 # characterise one logic cell at one corner, with the side states that the screen chose
@@ -616,13 +665,17 @@ proc char::logic_cell {cell description corner netlist run screen} {
             [dict get $capacitance rise_$pin] [dict get $capacitance fall_$pin]]
     }
 
-    # energy of each input toggle that moves no output
+    # energy of each input toggle that moves no output, one run for each group of hidden states
+    # whose energies the screen found alike, in its first state
     set hidden {}
     foreach pin $inputs {
-        foreach state [logic::hidden_states [dict get $description outputs] $pin $inputs $three_state] {
+        set states [logic::hidden_states [dict get $description outputs] $pin $inputs $three_state]
+        foreach group [char::hidden_entry $screen $pin $states] {
+            set state [lindex $group 0]
             set figures [char::run_toggle $run $cell $ports $corner $netlist $pin \
                 [dict get $description outputs] $state $settle $supply $three_state]
-            set entry [dict create pin $pin state $state when [logic::when $state]]
+            set when [join [lmap member $group {logic::when $member}] |]
+            set entry [dict create pin $pin state $state states $group when $when]
             foreach key {energy_rise energy_fall cap_rise cap_fall} {
                 dict set entry $key [char::column $figures $key]
             }

@@ -106,3 +106,49 @@ proc screen::corner_points {slews loads} {
     }
     return $result
 }
+
+# hidden states whose screened toggle energies agree, as lists of states in the given order.
+# energies is a dict of state to a list of energies at the screened points. Each state joins
+# the first group whose first state it agrees with at every point, or starts a new group.
+proc screen::hidden_groups {energies} {
+    if {![dict size $energies]} {
+        error "screen: no hidden state to group"
+    }
+    set length ""
+    dict for {state values} $energies {
+        screen::check $state $values
+        if {$length eq ""} {
+            set length [llength $values]
+        } elseif {[llength $values] != $length} {
+            error "screen: hidden state {$state} has [llength $values] energies, not $length"
+        }
+    }
+    set groups {}
+    dict for {state values} $energies {
+        set placed 0
+        for {set index 0} {$index < [llength $groups]} {incr index} {
+            set first [lindex $groups $index 0]
+            if {[screen::energies_agree [dict get $energies $first] $values]} {
+                lset groups $index end+1 $state
+                set placed 1
+                break
+            }
+        }
+        if {!$placed} {
+            lappend groups [list $state]
+        }
+    }
+    return $groups
+}
+
+# two lists of energies agree at every point within settings.tcl's share or absolute bound
+proc screen::energies_agree {first second} {
+    foreach a $first b $second {
+        set gap [expr {abs($a - $b)}]
+        set larger [expr {max(abs($a), abs($b))}]
+        if {$gap > $settings::hidden_pj && 100.0 * $gap > $settings::hidden_pct * $larger} {
+            return 0
+        }
+    }
+    return 1
+}

@@ -44,6 +44,12 @@ namespace eval settings {
     variable split_pct 5.0
     variable split_ns  0.002
 
+    # hidden states of an input share one energy table when the screen finds their toggle
+    # energies within this share of the larger one, or within this many pJ, at every
+    # screened point
+    variable hidden_pct 5.0
+    variable hidden_pj  0.00005
+
     # table point (1-based) whose delays the Verilog specify block carries
     variable verilog_point {2 2}
 

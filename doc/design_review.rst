@@ -429,12 +429,10 @@ that failed.
        ``evt_inv_1`` behind the cell 35% slower than ngspice at
        slow_1p08V_m40C.
      - medium
-     - None in this change. Extending the slew axis to about 6.5 ns would
-       lengthen every cell's half period and its characterisation time
-       several fold. The selector guide states the violation and how to
-       treat it.
-     - test ``slew-1.0`` (the chain is timed) and the listed miss
-       ``miss-slew-1.0``, which fails
+     - None in this change; fixed by row 33 of the review of the
+       characterisation plan.
+     - test ``slew-1.0`` (the chain is timed); the listed miss
+       ``miss-slew-1.0`` failed until row 33 and is now test ``slew-2.0``
    * - N2
      - A pull-up tied on (gate at VSS) passes every stress row at every
        corner (low margin 0.396 V, settling 0.62 ns, node drop 0.42 mV) and

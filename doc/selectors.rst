@@ -971,11 +971,13 @@ Liberty
 The arcs are split as for ``evt_tgsel_1``. A0 and A1 each have one
 negative-unate arc with two side states, which the screen finds equal within
 0.1 ps at every corner, and S has one arc of each sense with one state each,
-so the cell has no ``when`` table. Each half period of the characterisation is
-12 ns, long enough for the slow edge to settle within 2% of its rail at
-slow_1p08V_m40C, so a corner of the cell took 71 to 90 s in ``make -j8 all``,
-against 22 s for ``evt_tgsel_1``. The figures at a 40 ps input transition and
-10 fF, from that run, are given below. The rising A0 gives the falling Y.
+so the cell has no ``when`` table. At the time of this table each half period
+of the characterisation was 12 ns, long enough for the slow edge to settle
+within 2% of its rail at slow_1p08V_m40C, and a corner of the cell took 71 to
+90 s in ``make -j8 all``, against 22 s for ``evt_tgsel_1``. The settling time
+now grows with the load (Characterisation, What is measured). The figures at a
+40 ps input transition and 10 fF, from that run, are given below. The rising A0
+gives the falling Y.
 
 .. list-table::
    :header-rows: 1
@@ -1015,18 +1017,15 @@ The falling Y from A0 takes 6.5 times as long at slow_1p08V_m40C as at
 slow_1p08V_125C, and its transition is 3.5 ns, so you must time a block that
 uses the cell at the cold slow corner too.
 
-Note that the falling Y is slower than the library's ``max_transition`` of
-0.4 ns, which is also the end of the slew axis, at every table point of
-slow_1p08V_m40C (2.1 to 6.5 ns) and at most points of slow_1p08V_125C. OpenSTA
-therefore flags Y and the pin that it drives at both slow corners, even with
-the smallest load, and a buffer cannot help because the slow edge is Y itself.
-It also times the receiving cell beyond the end of its tables. A design review
+The falling Y is slow at the cold corner at every table point (2.1 to 6.7 ns).
+Each corner's library therefore has its own input-transition index, and the
+index of slow_1p08V_m40C reaches 7 ns, so that the library's
+``max_transition`` covers this edge and a cell that it drives is timed inside
+its tables (Characterisation, Tables and thresholds). Test ``slew-2.0`` times a
+chain of ``evt_inv_1``, ``evt_nsel_1`` and ``evt_inv_1`` with OpenSTA at both
+slow corners and finds no pin over its ``max_transition``. A design review had
 found the STA arrival of an ``evt_inv_1`` behind the cell 35% above ngspice at
-slow_1p08V_m40C. The listed miss ``miss-slew-1.0`` times such a chain with
-OpenSTA and fails on these violations. Until the tables reach that far, you
-should keep the cell's output on paths that are not timed at the slow corners
-or accept the violations knowingly, and expect the receiving cell's delay to
-be pessimistic.
+slow_1p08V_m40C while the index ended at 0.4 ns.
 
 The select arcs are taken with ideal sources on A0 and A1, as for
 ``evt_tgsel_1`` (Driven data inputs). With an ``evt_inv_1`` on each data input,
