@@ -47,8 +47,8 @@ proc cells::settle {description corner} {
             error "cells: settling time '$value' at $corner has '$number', not a number of 0 or more"
         }
     }
-    if {$base <= 0} {
-        error "cells: settling time '$value' at $corner has no fixed part"
+    if {$base < 0.2} {
+        error "cells: settling time '$value' at $corner has a fixed part under 0.2 ns, too short for the charge window of a floating output"
     }
     return [list $base $per_pf]
 }
@@ -76,7 +76,7 @@ cells::logic evt_tgsel_1 {Y "!((S&A1)|(!S&A0))"}
 # 10.2 ns with 40 fF, so each half period leaves 4 ns and 200 ns/pF after the input ramp. At
 # ss, 1.08 V, 125 C it takes 0.8 ns and 2.5 ns; the typical and fast corners are quicker still.
 cells::logic evt_nsel_1 {Y "!((S&A1)|(!S&A0))"} \
-    settle_ns {slow_1p08V_m40C {4.0 200.0} slow_1p08V_125C {1.0 80.0} default {0.5 50.0}}
+    settle_ns {slow_1p08V_m40C {6.0 200.0} slow_1p08V_125C {4.0 80.0} default {2.0 50.0}}
 
 # tri-state buffer, floating while TE_B is high
 cells::logic evt_ebufn_1 {Z "A"} three_state {Z "TE_B"}

@@ -78,7 +78,7 @@ proc char::run_arc {run cell ports corner netlist pin output sense state points 
     puts "  ngspice: $cell $pin to $output, side state {$state}, [llength $points] points"
     set log [spice::run $folder $deck]
     set keys {}
-    foreach key {d s q c b e} {
+    foreach key {d s q c b e f g} {
         lappend keys ${key}1 ${key}2
     }
 
@@ -116,7 +116,7 @@ proc char::run_toggle {run cell ports corner netlist pin outputs state settle su
 
     # output levels, which the toggle must leave alone
     set levels [dict create]
-    set keys {q1 q2 c1 c2}
+    set keys {q1 q2 c1 c2 f1 f2 g1 g2}
     dict for {output function} $outputs {
         set vector [dict replace $state $pin 0]
         if {[dict exists $three_state $output] && [logic::value [dict get $three_state $output] $vector]} {
@@ -166,7 +166,7 @@ proc char::enable_states {function condition pin inputs} {
 proc char::run_three_state {run cell ports corner netlist pin output function condition inputs settle supply} {
     set vdd [dict get $corner vdd]
     set points [char::grid]
-    set keys {d1 s1 q1 q2 c1 c2 b1 e1 b2}
+    set keys {d1 s1 q1 q2 c1 c2 b1 e1 b2 f1 f2 g1 g2}
     set result {}
     foreach entry [char::enable_states $function $condition $pin $inputs] {
         dict with entry {}
@@ -375,9 +375,10 @@ proc char::screen_entry {screen arc states} {
     return $entry
 }
 
-# tables of one arc and sense: the slowest side state of each output edge without when,
-# as the screen found it, and, where own is 1 and the screen found the fastest state far
-# enough ahead, the fastest state with its own when; returns default, own, screen and runs
+# tables of one arc and sense: the slowest side state of each output edge without when, as
+# the screen found it, and, where own_tables is 1, the screen's fastest state with its own
+# when if its full tables at this corner are far enough ahead; returns default, own, screen
+# and runs
 proc char::tabulate {arc states screen own_tables} {
     set run_arc [list char::run_arc [dict get $arc run] [dict get $arc cell] [dict get $arc ports] \
         [dict get $arc corner] [dict get $arc netlist] [dict get $arc pin] [dict get $arc output] \
@@ -390,26 +391,41 @@ proc char::tabulate {arc states screen own_tables} {
 
     # the screened choice where there is one
     set chosen [dict create rise [lindex $states 0] fall [lindex $states 0]]
-    set own {}
+    set candidates [dict create]
     set entry {}
     if {[llength $states] > 1} {
         set entry [char::screen_entry $screen $arc $states]
         foreach edge {rise fall} {
             dict set chosen $edge [dict get $entry $edge slowest]
             set fastest [dict get $entry $edge fastest]
-            if {$own_tables && [dict get $entry $edge split] && $fastest ni $own} {
-                lappend own $fastest
+            if {$own_tables && $fastest ne [dict get $chosen $edge]} {
+                dict set candidates $edge $fastest
             }
         }
-        dict set entry when [lmap state $own {logic::when $state}]
     }
 
     # full tables, one run per state
     set runs [dict create]
-    foreach state [concat [dict values $chosen] $own] {
+    foreach state [concat [dict values $chosen] [dict values $candidates]] {
         if {![dict exists $runs $state]} {
             dict set runs $state [{*}$run_arc $state [char::grid] $settle $supply]
         }
+    }
+
+    # a when table for the fastest state where it is far enough ahead at this corner
+    set own {}
+    dict for {edge fastest} $candidates {
+        set gap [screen::gap [char::column [dict get $runs [dict get $chosen $edge]] delay_$edge] \
+            [char::column [dict get $runs $fastest] delay_$edge]]
+        puts [format "  hold: %s to %s %s, %s output, fastest %s ahead by up to %.1f ps %.1f%%, %s" \
+            [dict get $arc pin] [dict get $arc output] [dict get $arc sense] $edge [logic::when $fastest] \
+            [dict get $gap ps] [dict get $gap pct] [expr {[dict get $gap split] ? "when table" : "no when table"}]]
+        if {[dict get $gap split] && $fastest ni $own} {
+            lappend own $fastest
+        }
+    }
+    if {[llength $states] > 1} {
+        dict set entry when [lmap state $own {logic::when $state}]
     }
     set default [dict create when "" conditions [lmap state $states {logic::when $state}]]
     foreach edge {rise fall} {
@@ -750,8 +766,16 @@ proc char::check_slews {cell corner_name figures} {
     return $largest
 }
 
-# read the screen file of a cell, which must be whole
-proc char::read_screen {path cell} {
+# md5 sum of a file, to tie a screen to the netlist it was made from
+proc char::file_md5 {path} {
+    if {![file readable $path]} {
+        error "char: cannot read $path"
+    }
+    return [lindex [exec md5sum $path] 0]
+}
+
+# read the screen file of a cell, which must be whole and made from the netlist given
+proc char::read_screen {path cell netlist} {
     if {![file readable $path]} {
         error "char: cannot read the screen $path of $cell; make it with 'tclsh char/char.tcl $cell screen'"
     }
@@ -767,6 +791,9 @@ proc char::read_screen {path cell} {
     }
     if {[dict get $text corner] ne $settings::screen_corner} {
         error "char: the screen $path was made at [dict get $text corner], not at the screen corner $settings::screen_corner"
+    }
+    if {![dict exists $text netlist_md5] || [dict get $text netlist_md5] ne [char::file_md5 $netlist]} {
+        error "char: the screen $path was not made from the netlist $netlist; screen it again"
     }
     return $text
 }
@@ -814,7 +841,8 @@ proc char::main {argv} {
 
     if {$screening} {
         puts "char: $cell screened at $corner_name"
-        set result [dict create cell $cell corner $corner_name groups {}]
+        set result [dict create cell $cell corner $corner_name groups {} \
+            netlist_md5 [char::file_md5 [dict get $options -netlist]]]
         if {[dict get $description class] eq "logic"} {
             set result [dict merge $result [char::screen_cell $cell $description $corner \
                 [dict get $options -netlist] [dict get $options -run]]]
@@ -826,7 +854,7 @@ proc char::main {argv} {
             area [expr {$width * $height}] index [dict create slews $settings::slews loads $settings::loads]]
         puts "char: $cell at $corner_name"
         if {[dict get $description class] eq "logic"} {
-            set screen [char::read_screen [dict get $options -screen] $cell]
+            set screen [char::read_screen [dict get $options -screen] $cell [dict get $options -netlist]]
             set result [dict merge $result [char::logic_cell $cell $description $corner \
                 [dict get $options -netlist] [dict get $options -run] $screen]]
             set largest [char::check_slews $cell $corner_name $result]

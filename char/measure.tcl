@@ -35,6 +35,24 @@ proc measure::check_leaks {leaks} {
     }
 }
 
+# check that the cell has come to rest at the end of a window: the supply current back at the
+# static current of the state, and the input current at none, each within settle_current_pct
+# of the window's mean current or within settle_a. An output within its rail can still hide a
+# node that charges on, as the restored node of an nMOS selector does.
+proc measure::settled {raw window span leak what} {
+    measure::check_values $raw [list q$window c$window f$window g$window]
+    set seconds [expr {$span * 1e-9}]
+    foreach {current static charge name} [list \
+            [dict get $raw f$window] $leak [dict get $raw q$window] "supply current" \
+            [dict get $raw g$window] 0.0 [dict get $raw c$window] "input current"] {
+        set allowed [expr {max($settings::settle_a, $settings::settle_current_pct / 100.0 * abs($charge) / $seconds)}]
+        if {abs($current - $static) > $allowed} {
+            error [format "measure: %s at the end of the %s is %.3g A against %.3g A at rest, more than %.3g A apart; the cell has not settled" \
+                $name $what $current $static $allowed]
+        }
+    }
+}
+
 # figures of one table point, in ns, pF and pJ
 # raw holds d, s, q, c, b and e of windows 1 (input rising) and 2 (input falling);
 # leaks holds the static supply current after each window, from the leakage runs
@@ -54,6 +72,7 @@ proc measure::arc_point {raw vdd sense load times leaks} {
         set end_rail   [expr {$edge eq "rise" ? $vdd : 0.0}]
         measure::at_rail [dict get $raw b$window] $start_rail $vdd "output before the $edge edge"
         measure::at_rail [dict get $raw e$window] $end_rail $vdd "output after the $edge edge"
+        measure::settled $raw $window $span $leak "$edge edge"
 
         set slew [dict get $raw s$window]
         if {$slew <= 0} {
@@ -103,6 +122,7 @@ proc measure::toggle_point {raw vdd times leaks levels} {
             measure::at_rail [dict get $raw b${window}_$output] $rail $vdd "$output before the input $edge"
             measure::at_rail [dict get $raw e${window}_$output] $rail $vdd "$output after the input $edge"
         }
+        measure::settled $raw $window $span $leak "input $edge"
 
         # supply energy less leakage, with no load to charge
         set charge [expr {-([dict get $raw q$window] - $leak * $span * 1e-9)}]
@@ -125,6 +145,9 @@ proc measure::enable_point {raw vdd value disabled load times leaks} {
     measure::at_rail [dict get $raw b1] $other $vdd "output before it is enabled"
     measure::at_rail [dict get $raw e1] $rail $vdd "output after it is enabled"
     measure::at_rail [dict get $raw b2] $rail $vdd "output before it is disabled"
+    foreach window {1 2} span [list [expr {$t2 - $t1}] [expr {$t3 - $t2}]] leak $leaks what {enable disable} {
+        measure::settled $raw $window $span $leak "$what edge"
+    }
 
     set slew [dict get $raw s1]
     if {$slew <= 0} {

@@ -37,8 +37,12 @@ namespace eval settings {
     variable step_share 0.01
     variable step_max_ns 0.01
 
-    # an output must end each half period within this share of its rail
+    # an output must end each half period within this share of its rail, and the supply and
+    # input currents just before the period's end must be back within this share of the
+    # period's mean current, or within settle_a, of their static values
     variable settle_pct 2.0
+    variable settle_current_pct 5.0
+    variable settle_a 1e-9
 
     # gap to the slowest state, in percent and ns, past which the fastest gets a when table
     variable split_pct 5.0

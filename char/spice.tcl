@@ -113,6 +113,13 @@ proc spice::side_sources {state} {
     return $lines
 }
 
+# supply and input currents one print step before the end of a window, to show that the
+# cell has come to rest before the next edge
+proc spice::end_currents {window pin stop step} {
+    set at [expr {$stop - $step}]
+    return [list "meas tran f$window find i(vvdd) at=${at}n" "meas tran g$window find i(vin_$pin) at=${at}n"]
+}
+
 # measurement of an output's transition after a start time
 proc spice::slew_measure {key output edge start lower upper} {
     if {$edge eq "rise"} {
@@ -159,7 +166,8 @@ proc spice::arc_deck {cell ports corner netlist pin output sense state points se
             lappend lines "meas tran c$window integ i(vin_$pin) from=${start}n to=${stop}n"
             lappend lines "meas tran b$window find v($output) at=${start}n"
             lappend lines "meas tran e$window find v($output) at=${stop}n"
-            foreach key {d s q c b e} {
+            lappend lines {*}[spice::end_currents $window $pin $stop $step]
+            foreach key {d s q c b e f g} {
                 append echo " $key$window=\$&$key$window"
             }
         }
@@ -195,7 +203,8 @@ proc spice::toggle_deck {cell ports corner netlist pin outputs state slews load 
         foreach window {1 2} start [list $t1 $t2] stop [list $t2 $t3] {
             lappend lines "meas tran q$window integ i(vvdd) from=${start}n to=${stop}n"
             lappend lines "meas tran c$window integ i(vin_$pin) from=${start}n to=${stop}n"
-            set keys [list q$window c$window]
+            lappend lines {*}[spice::end_currents $window $pin $stop $step]
+            set keys [list q$window c$window f$window g$window]
             foreach output $outputs {
                 lappend lines "meas tran b${window}_$output find v($output) at=${start}n"
                 lappend lines "meas tran e${window}_$output find v($output) at=${stop}n"
@@ -248,7 +257,9 @@ proc spice::enable_deck {cell ports corner netlist pin output state points settl
             lappend lines "meas tran q$window integ i(vvdd) from=${start}n to=${stop}n"
             lappend lines "meas tran c$window integ i(vin_$pin) from=${start}n to=${stop}n"
             lappend lines "meas tran b$window find v($output) at=${start}n"
+            lappend lines {*}[spice::end_currents $window $pin $stop $step]
             append echo " q$window=\$&q$window c$window=\$&c$window b$window=\$&b$window"
+            append echo " f$window=\$&f$window g$window=\$&g$window"
         }
 
         # the output floats after the second edge, so only its enabled level is read

@@ -66,7 +66,7 @@ energy over input transition and output load. The numbers below live in
    * - Item
      - Value
    * - Input transition (index 1)
-     - 0.01, 0.04, 0.1, 0.2, 0.4 ns
+     - per corner, in the table below
    * - Output load (index 2)
      - 0.001, 0.004, 0.01, 0.02, 0.04 pF
    * - Delay thresholds
@@ -75,22 +75,75 @@ energy over input transition and output load. The numbers below live in
      - 20% and 80% of VDD, derate 1
    * - Input waveform
      - a straight ramp, 0 to VDD in the table transition divided by 0.6
-   * - Simulator step
-     - 5 ps
+   * - Simulator print step, also the largest time step
+     - 1% of the input ramp, at least 5 ps and at most 10 ps
    * - Half period
-     - 2 ns by default, set per cell in ``char/cells.tcl``
+     - the input ramp, then a settling time of 0.5 ns and 50 ns/pF of load
+       by default, set per cell and corner in ``char/cells.tcl``
    * - Settled output
      - within 2% of VDD of its rail at the end of each half period
    * - Verilog delay
-     - table point (2, 2): 0.04 ns and 0.004 pF
+     - table point (2, 2) of the typical library: 0.04 ns and 0.004 pF
    * - Stated pin capacitance
      - table point (1, 2): 0.01 ns and 0.004 pF
 
+Each corner's library has its own input-transition index. Its top is the
+library's ``max_transition`` and must reach the largest output transition of
+every cell in that library, so that STA never times a cell beyond its tables.
+The nMOS selector ``evt_nsel_1`` sets the top at three corners, through its
+falling Y, and every index keeps the first two points, so that the Verilog
+delay and the stated capacitance come from the same point everywhere. The
+largest transitions below are from the ``make lib`` run of commit @AFTER@
+(Run time).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Input transition (ns)
+     - Largest output transition
+   * - typ_1p20V_25C
+     - 0.01, 0.04, 0.1, 0.3, 0.8
+     - @TYP@
+   * - slow_1p08V_125C
+     - 0.01, 0.04, 0.15, 0.5, 1.6
+     - @S125@
+   * - fast_1p32V_m40C
+     - 0.01, 0.04, 0.1, 0.2, 0.4
+     - @FAST@
+   * - slow_1p08V_m40C
+     - 0.01, 0.04, 0.2, 1.2, 7.0
+     - @COLD@
+
+The characteriser fails, and writes no figures, when an output transition of
+the cell passes the top of its corner's index. Every transition table that
+goes into the library counts, the enable and disable tables of a three-state
+output too. The error names the arc, the edge and the table point, for
+example::
+
+    char: evt_nsel_1 at slow_1p08V_m40C: output transition 7.2 ns (S to Y, fall
+    output, input transition 7 ns, load 0.04 pF) passes the top of the corner's
+    input-transition index, 7 ns; raise the index of slow_1p08V_m40C in
+    char/settings.tcl
+
+When you raise the top, check that it is still above the largest transition,
+because a slower input edge also slows the output a little (the falling Y of
+``evt_nsel_1`` at 40 fF goes from 6.51 ns to 6.72 ns as its input transition
+goes from 0.4 ns to 7 ns). The log of each cell ends with its largest output
+transition and the top of the index.
+
 The step is small because ngspice interpolates the measured crossings between
 time points. In the typical ``evt_inv_1`` sweep, delays at a 5 ps step lay
-within 0.2 ps of those at a 1 ps step. The slow_1p08V_125C deck of the same arc,
-rerun with a 50 ps maximum step, moved some transitions by up to 40%, so you
-should not relax it.
+within 0.2 ps of those at a 1 ps step, and a 50 ps maximum step moved some
+transitions of the slow_1p08V_125C deck by up to 40%. A slow input ramp gets a
+longer step, 1% of the ramp, but never more than 10 ps, because a fast output
+edge can follow a slow input: the rising Y of ``evt_nsel_1`` from S at 7 ns and
+1 fF has a 68 ps transition, which a step of 1% of its 11.7 ns ramp (117 ps)
+turned into 128 ps. Test ``char-run-3.0`` runs the largest steps, the top two
+input transitions of the cold index at 1 fF, again with a 1 ps step, for
+``evt_inv_1`` and the S edge of ``evt_nsel_1``. In the run of @AFTER@ the
+delays agreed within 0.01% and the transitions within 1.1%, and the test
+holds them to 0.5% and 2%.
 
 What is measured
 ----------------
@@ -99,7 +152,12 @@ One ngspice process runs one arc at one corner, in its own folder under
 ``build/char/CORNER/CELL/``, with one thread. It sweeps every table point in a
 single run with ``alterparam`` and ``reset``. At each point the related input
 rises and, one half period later, falls, and both output edges are measured.
-Each figure is defined as follows.
+Each half period is the input ramp followed by the cell's settling time, so a
+slow input never runs into the second edge. The settling time has a fixed part
+and a part per pF of load, because a slow output settles later with a larger
+load. ``evt_nsel_1`` at slow_1p08V_m40C takes 4 ns and 200 ns/pF, since its Y
+falls within 2% of its rail 3.3 ns after a fast input edge with 1 fF and 10.2
+ns with 40 fF. Each figure is defined as follows.
 
 .. list-table::
    :header-rows: 1
@@ -127,11 +185,13 @@ is a dissipated energy. Signoff compares that sum.
 A run fails, and no table is written, when ngspice reports an error or a
 measurement fails, when a printed value is not a number, when a point is
 missing or printed twice, or when the output has not settled at either end of
-a half period. Raise the cell's half period in ``char/cells.tcl`` if a slow
-cell fails to settle. It is 2 ns for most cells and 12 ns for ``evt_nsel_1``,
-whose slow edge needs several nanoseconds at slow_1p08V_m40C. Each run goes one
-print step past the end of its second half period, so that the output level
-at that end is read inside the run.
+a half period. Raise the cell's settling time (``settle_ns`` in
+``char/cells.tcl``, one value or one per corner, as ``{ns ns/pF}``) if a slow
+cell fails to settle. The default of 0.5 ns and 50 ns/pF leaves Z of
+``evt_ebufn_1``, the slowest CMOS output, 1.8 times the 1.38 ns that it needs
+with 40 fF at slow_1p08V_m40C. Each run goes one print step past the end of its
+second half period, so that the output level at that end is read inside the
+run.
 
 Side states
 -----------
@@ -141,16 +201,18 @@ inputs in which the input switches the output, and groups them by sense
 (positive or negative unate). A select input of a mux therefore gets two arcs.
 An inverter has one state, so no screen runs for it.
 
-When a group holds more than one state, each state is first run at the four
-corner points of the table. For each output edge, the state with the largest
-mean delay over those points is the slowest, and the state with the least mean
-delay is the fastest (on a tie, the first state listed). The slowest state is
-run over all 25 points, and its tables carry no ``when``, because signoff's
+When a group holds more than one state, the states are screened once, at
+slow_1p08V_m40C, where the delays are largest, and every corner takes that
+choice. Each state is run at the four corner points of that corner's table.
+For each output edge, the state with the largest mean delay over those points
+is the slowest, and the state with the least mean delay is the fastest (on a
+tie, the first state listed). At every corner the slowest state of each edge
+is run over all 25 points, and its tables carry no ``when``, because signoff's
 ``arcs`` check requires the tables without ``when`` to hold the slowest state.
 
 The fastest state gets a timing group of its own, with a ``when`` that names
-its side inputs (for example ``!A1&!S``), if at one of the four points its
-delay is shorter than the slowest state's by both of the following gaps:
+its side inputs (for example ``!A1&!S``), if at one of the four screened points
+its delay is shorter than the slowest state's by both of the following gaps:
 
 .. list-table::
    :header-rows: 1
@@ -162,20 +224,61 @@ delay is shorter than the slowest state's by both of the following gaps:
    * - Absolute
      - more than 2 ps
 
-That state is then run over all 25 points, and its group holds the delay,
-transition and energy of both output edges. If the two edges pick the same
-fastest state, one ``when`` group serves both. If they pick different states
-and both pass, each gets its own group. The Verilog ``specify`` delays are read
-from the groups without ``when`` only. The thresholds are ``split_pct`` and
-``split_ns`` in ``char/settings.tcl``. At typ_1p20V_25C, ``sg13g2_mux2_1``
-gets one ``when`` table, for A1 in state ``!A0&S``, whose falling output beat
-the slowest state by up to 12.3 ps and 6.8%.
+Such a group is made only in the fast_1p32V_m40C library, where hold is
+checked, so hold analysis at the fast corner is not optimistic while setup
+analysis needs only the slowest state. That state is then run over all 25
+points, and its group holds the delay, transition and energy of both output
+edges. If the two edges pick the same fastest state, one ``when`` group serves
+both. If they pick different states and both pass, each gets its own group.
+The Verilog ``specify`` delays are read from the groups without ``when`` only.
+The thresholds are ``split_pct`` and ``split_ns``, and the two corners
+``screen_corner`` and ``hold_corner``, in ``char/settings.tcl``.
 
-The log shows each decision, with the slowest and fastest state, their mean
-delays and their largest gap in ps and percent. The ``screens`` entry of the
-cell's ``.dict`` keeps the screened states, the mean delay of each state per
-edge, the decision and the list of ``when`` tables, so you can count the
-``when`` tables of a library from the figures alone.
+``make`` runs the screen of each cell before its corners::
+
+    tclsh char/char.tcl evt_tgsel_1 screen
+
+It writes ``build/char/screen/evt_tgsel_1.dict`` and logs each decision, with
+the slowest and fastest state, their mean delays and their largest gap in ps
+and percent. Each corner reads that file (option ``-screen``) and fails if it
+is missing, was made at another corner or for another cell, or was made over
+other side states. The ``screens`` entry of each corner's ``.dict`` keeps the
+decision that the corner used and the corner where it was made, so you can
+count the ``when`` tables of a library from the figures alone.
+
+The screen at one corner holds only while no other corner has a slower state
+by more than signoff's 5% or 2 ps. For the cells so far the side states of an
+arc barely differ, because the unselected data input is cut off from the node.
+In a screen at every corner (``make lib`` at commit fd2a3d8, before this
+scheme) the mean delays of the two states of each data arc of ``evt_tgsel_1``
+and ``evt_nsel_1`` agreed within 0.03 ps at every corner. The slowest state
+of three edges still changed with the corner, by less than 0.001 ps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell and edge
+     - Slowest at slow_1p08V_m40C
+     - Slowest elsewhere
+     - Gap there
+   * - ``evt_tgsel_1``, A1 to falling Y
+     - ``!A0&S``
+     - ``A0&S`` at fast_1p32V_m40C
+     - 0.0004 ps
+   * - ``evt_nsel_1``, A0 to rising Y
+     - ``!A1&!S`` (a tie)
+     - ``A1&!S`` at slow_1p08V_125C
+     - 0.0009 ps
+   * - ``evt_nsel_1``, A1 to rising Y
+     - ``A0&S`` (by 0.0001 ps)
+     - ``!A0&S`` at fast_1p32V_m40C (a tie)
+     - 0 ps
+
+Signoff's ``arcs`` check runs at every corner and would fail a corner whose
+slowest state is further ahead. The kit's ``sg13g2_mux2_1`` is the other
+kind: in a screen at typ_1p20V_25C, its A1 in state ``!A0&S`` beat the slowest
+state of the falling output by up to 12.3 ps and 6.8%, so it gets a ``when``
+table in the fast library.
 
 Internal power follows the timing groups, so that no two ``internal_power``
 groups of an output share both their related pin and their ``when``:
@@ -205,9 +308,9 @@ hidden states of ``evt_tgsel_1`` are A0 equal to A1 for S, S high for A0 and S
 low for A1.
 
 Each input and hidden state gets one ngspice run, in the folder
-``toggle_PIN_STATE`` beside the arc runs. It has one point per input
-transition of the table, and every output carries the load of the first
-table column. The input rises and, one half period later, falls, as in an arc
+``toggle_PIN_STATE_N`` beside the arc runs, with N points. A full run has one
+point per input transition of the table, and every output carries the load of
+the first table column. The input rises and, one half period later, falls, as in an arc
 run. The energy of each edge is VDD times the supply charge over the half
 period, less the static supply current of the state after the edge over that
 time. No C V\ :sup:`2` term is taken off, because no output moves. The run
@@ -215,13 +318,25 @@ fails, and no table is written, if an output has not settled at the rail of
 its logic level at the start or end of a half period, or for any of the
 reasons that fail an arc run.
 
+Hidden states often draw the same energy, because the inputs that differ
+between them are cut off from the toggled pin. A mux4 data input has 24
+hidden states, against 2 for a mux2. Where an input has more than one hidden
+state, the screen at slow_1p08V_m40C toggles each at the first and last input
+transition of that corner. A state shares the table of the first group whose
+first state it matches at all four figures (two transitions, two edges) within
+5% of the larger energy or within 0.05 fJ, and starts a new group otherwise.
+Every corner then runs one full toggle per group, in the group's first state.
+The bounds are ``hidden_pct`` and ``hidden_pj`` in ``char/settings.tcl``.
+
 The Liberty file holds these energies in the input pin, as one
-``internal_power`` group per hidden state with the ``when`` of that state. Its
+``internal_power`` group per group of hidden states, whose ``when`` joins the
+states with ``|``. Its
 ``rise_power`` and ``fall_power`` tables run over input transition alone, on
 the template ``passive_energy_5``, as the kit's ``sg13g2_mux2_1`` does for its
 select input. With these groups, OpenSTA's ``report_power`` gives internal
 power for a select input that toggles while the data inputs are held. At
-typ_1p20V_25C and 0.04 ns, S of ``evt_tgsel_1`` has the following energies.
+typ_1p20V_25C and 0.04 ns, each state of S of ``evt_tgsel_1`` had the
+following energies in a run of its own (commit fd2a3d8, before the grouping).
 
 .. list-table::
    :header-rows: 1
@@ -236,8 +351,10 @@ typ_1p20V_25C and 0.04 ns, S of ``evt_tgsel_1`` has the following energies.
      - -0.56 fJ
      - 5.36 fJ
 
-As with the arcs, the rising edge is slightly negative and only the sum, about
-4.8 fJ per cycle, is dissipated. Signoff's ``arcs`` check compares that sum
+The two states now share one group, ``!A0&!A1|A0&A1``, and so do the two
+states of A0. The two states of A1 differ by more than the bounds at the
+screen and keep a group each. As with the arcs, the rising edge is slightly
+negative and only the sum, about 4.8 fJ per cycle, is dissipated. Signoff's ``arcs`` check compares that sum
 for each input. A data input in a hidden state reaches VDD only through
 coupling capacitance. It returns and draws about 0.4 fJ (A0) or 0.7 fJ to
 0.8 fJ (A1) per edge, which cancels over a cycle.
@@ -314,19 +431,25 @@ Running one cell
 ----------------
 
 You can characterise one cell at one corner by hand, from the project's root,
-after ``make`` has drawn and extracted it::
+after ``make`` has drawn and extracted it and screened its side states::
 
+    tclsh char/char.tcl evt_inv_1 screen
     tclsh char/char.tcl evt_inv_1 slow_1p08V_125C
 
 The figures go to ``build/char/slow_1p08V_125C/evt_inv_1.dict`` and the decks
 and logs to ``build/char/slow_1p08V_125C/evt_inv_1/``. Options set other paths
-(``-netlist``, ``-lef``, ``-limits``, ``-out`` and ``-run``), which is how a kit
-cell is characterised for comparison::
+(``-netlist``, ``-lef``, ``-limits``, ``-screen``, ``-out`` and ``-run``),
+which is how a kit cell is characterised for comparison::
 
     signoff extract signoff/evtrak.toml sg13g2_inv_1
+    tclsh char/char.tcl sg13g2_inv_1 screen \
+        -netlist build/extracted/sg13g2_inv_1.spice \
+        -out build/compare/screen/sg13g2_inv_1.dict \
+        -run build/compare/screen/sg13g2_inv_1
     tclsh char/char.tcl sg13g2_inv_1 typ_1p20V_25C \
         -netlist build/extracted/sg13g2_inv_1.spice \
         -lef $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef \
+        -screen build/compare/screen/sg13g2_inv_1.dict \
         -out build/compare/typ_1p20V_25C/sg13g2_inv_1.dict \
         -run build/compare/typ_1p20V_25C/sg13g2_inv_1
 

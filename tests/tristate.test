@@ -55,12 +55,17 @@ proc library_pin {library cell_name pin_name} {
 # build raw values of a clean enable of Z to 1, TE_B falling first
 proc enable_raw {args} {
     return [dict merge [dict create \
-        d1 3e-11 s1 2.5e-11 q1 -2e-14 c1 4.8e-15 b1 0.0 e1 1.2 \
-        q2 1e-15 c2 -3.6e-15 b2 1.2] $args]
+        d1 3e-11 s1 2.5e-11 q1 -2e-14 c1 4.8e-15 b1 0.0 e1 1.2 g1 0.0 \
+        q2 1e-15 c2 -3.6e-15 b2 1.2 g2 0.0] $args]
 }
 
 # measure an enable point at 1.2 V and 10 fF
 proc enable_figures {raw {value 1} {disabled 1} {leaks {0 0}} {times {0.05 2.05 4.05}}} {
+    foreach window {1 2} leak $leaks {
+        if {![dict exists $raw f$window]} {
+            dict set raw f$window [expr {[string is double -strict $leak] ? $leak : 0.0}]
+        }
+    }
     return [measure::enable_point $raw 1.2 $value $disabled 0.01 $times $leaks]
 }
 
@@ -154,6 +159,12 @@ test tristate-enable-3.4 {a garbled static current fails} -body {
 test tristate-enable-3.5 {an infinite static current fails} -body {
     enable_figures [enable_raw] 1 1 {-1e-7 -Inf}
 } -returnCodes error -match glob -result {*static current*}
+
+# window 2 draws 1 fC in 2 ns, a mean of 0.5 uA, so 25 nA may remain at its end
+test tristate-enable-3.6 {an enable pin whose supply current at the end of the disable window stands 26 nA off fails} -body {
+    list [dict exists [enable_figures [enable_raw f2 24e-9]] delay_rise] [catch {enable_figures [enable_raw f2 26e-9]} message] \
+        [string match {*supply current at the end of the disable edge*} $message]
+} -result {1 1 1}
 
 # Windows of 2 and 3 ns: 0.1 uA takes 0.2 fC or 0.3 fC off, 0.2 uA 0.4 fC or
 # 0.6 fC. Enable: (20 - 0.2) fC at 1.2 V is 23.76 fJ, less 14.4 fJ is 9.36 fJ,
