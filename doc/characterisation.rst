@@ -155,9 +155,7 @@ rises and, one half period later, falls, and both output edges are measured.
 Each half period is the input ramp followed by the cell's settling time, so a
 slow input never runs into the second edge. The settling time has a fixed part
 and a part per pF of load, because a slow output settles later with a larger
-load. ``evt_nsel_1`` at slow_1p08V_m40C takes 4 ns and 200 ns/pF, since its Y
-falls within 2% of its rail 3.3 ns after a fast input edge with 1 fF and 10.2
-ns with 40 fF. Each figure is defined as follows.
+load. Each figure is defined as follows.
 
 .. list-table::
    :header-rows: 1
@@ -184,12 +182,30 @@ is a dissipated energy. Signoff compares that sum.
 
 A run fails, and no table is written, when ngspice reports an error or a
 measurement fails, when a printed value is not a number, when a point is
-missing or printed twice, or when the output has not settled at either end of
-a half period. Raise the cell's settling time (``settle_ns`` in
-``char/cells.tcl``, one value or one per corner, as ``{ns ns/pF}``) if a slow
-cell fails to settle. The default of 0.5 ns and 50 ns/pF leaves Z of
-``evt_ebufn_1``, the slowest CMOS output, 1.8 times the 1.38 ns that it needs
-with 40 fF at slow_1p08V_m40C. Each run goes one print step past the end of its
+missing or printed twice, or when the cell has not come to rest at either end
+of a half period. At rest, the output is within 2% of VDD of its rail, and one
+print step before the end, the supply current is back at the static current of
+the new state and the input current at zero. Each current may stand off by 5%
+of the half period's mean current or by 1 nA, whichever is larger. The currents
+are needed because an output can settle while a node inside the cell still
+charges. With a settling time of 0.5 ns at typ_1p20V_25C, Y of ``evt_nsel_1``
+is within 2 mV of ground at the end of a window while its restored node is a
+quarter of VDD low. The next edge then starts from the wrong state, and its
+delay came out 12% short in that case. Tests ``char-run-4.0`` and ``4.1`` hold
+that case, for an arc and for a hidden-state toggle.
+
+Raise the cell's settling time (``settle_ns`` in ``char/cells.tcl``, one value
+or one per corner, as ``{ns ns/pF}``) if a cell fails to come to rest. The
+default of 0.5 ns and 50 ns/pF leaves Z of ``evt_ebufn_1``, the slowest CMOS
+output, 1.8 times the 1.38 ns that it needs with 40 fF at slow_1p08V_m40C.
+``evt_nsel_1`` takes 2 ns and 50 ns/pF at the typical and fast corners, 4 ns and
+80 ns/pF at slow_1p08V_125C and 6 ns and 200 ns/pF at slow_1p08V_m40C. There its
+Y falls within 2% of its rail 3.3 ns after a fast input edge with 1 fF and
+10.2 ns with 40 fF, and its node needs longer. Test ``char-run-4.2`` compares
+these settling times at the fastest input, with 1 fF and 40 fF, against
+windows of 30 ns. The delays agreed within 0.1 ps and the energies within 0.4%.
+The fixed part must be at least 0.2 ns, so that the charge window of a floating
+three-state output fits. Each run goes one print step past the end of its
 second half period, so that the output level at that end is read inside the
 run.
 
@@ -226,9 +242,11 @@ its delay is shorter than the slowest state's by both of the following gaps:
 
 Such a group is made only in the fast_1p32V_m40C library, where hold is
 checked, so hold analysis at the fast corner is not optimistic while setup
-analysis needs only the slowest state. That state is then run over all 25
-points, and its group holds the delay, transition and energy of both output
-edges. If the two edges pick the same fastest state, one ``when`` group serves
+analysis needs only the slowest state. There the screen's fastest state of
+each edge is run over all 25 points whenever it differs from the slowest, and
+the two gaps are taken from those full tables, because a gap can pass the
+limits at the fast corner and not at the cold one. The fastest state's group
+holds the delay, transition and energy of both output edges. If the two edges pick the same fastest state, one ``when`` group serves
 both. If they pick different states and both pass, each gets its own group.
 The Verilog ``specify`` delays are read from the groups without ``when`` only.
 The thresholds are ``split_pct`` and ``split_ns``, and the two corners
@@ -241,8 +259,8 @@ The thresholds are ``split_pct`` and ``split_ns``, and the two corners
 It writes ``build/char/screen/evt_tgsel_1.dict`` and logs each decision, with
 the slowest and fastest state, their mean delays and their largest gap in ps
 and percent. Each corner reads that file (option ``-screen``) and fails if it
-is missing, was made at another corner or for another cell, or was made over
-other side states. The ``screens`` entry of each corner's ``.dict`` keeps the
+is missing, was made at another corner, for another cell or from another
+netlist (by its md5 sum), or was made over other side states. The ``screens`` entry of each corner's ``.dict`` keeps the
 decision that the corner used and the corner where it was made, so you can
 count the ``when`` tables of a library from the figures alone.
 
@@ -275,10 +293,7 @@ of three edges still changed with the corner, by less than 0.001 ps:
      - 0 ps
 
 Signoff's ``arcs`` check runs at every corner and would fail a corner whose
-slowest state is further ahead. The kit's ``sg13g2_mux2_1`` is the other
-kind: in a screen at typ_1p20V_25C, its A1 in state ``!A0&S`` beat the slowest
-state of the falling output by up to 12.3 ps and 6.8%, so it gets a ``when``
-table in the fast library.
+slowest state is further ahead.
 
 Internal power follows the timing groups, so that no two ``internal_power``
 groups of an output share both their related pin and their ``when``:

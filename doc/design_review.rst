@@ -627,3 +627,123 @@ with the abutment bugs that were reported against earlier versions of the kit.
      - ``abutment-2.8`` (Act.b across the side edge of ``ab_kit_close``
        beside its mirror image stays a pair marker, though the cell breaks
        Act.b alone) and ``abutment-2.6`` (the match by box, rule and flip)
+
+Review of the characterisation plan
+-----------------------------------
+
+Rows 33 and 34 are rows 30 and 29 of the shared design review, built here. The
+other rows come from reading the changed characteriser for failing cases and
+from probes run in that reading, each named where its figures appear.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - With one input-transition axis ending at 0.4 ns, the output
+       transitions of ``evt_nsel_1`` pass it at three corners (falling Y up
+       to 6.5 ns at slow_1p08V_m40C, 1.39 ns at slow_1p08V_125C, 0.72 ns at
+       typ_1p20V_25C), and so do those of ``evt_ebufn_1`` at the slow
+       corners (0.60 ns and 0.62 ns), in the libraries of commit fd2a3d8.
+     - medium
+     - Each corner's library has its own index, whose top is its
+       ``max_transition`` and reaches its largest output transition: 0.8 ns,
+       1.6 ns, 0.4 ns and 7.0 ns. The characteriser fails when an output
+       transition passes the top.
+     - ``char-slew-1.0`` (at the top) and ``char-slew-1.1`` (just past);
+       ``slew-2.0``, the former listed miss ``miss-slew-1.0``; ``slew-2.1``
+       on each built library
+   * - 34
+     - With the select states of each mux4 screened at all four corners,
+       characterising the first release was projected at 34 to 49 minutes on
+       2 cores, and CI at 47 to 66 minutes.
+     - high
+     - One screen, at slow_1p08V_m40C. Every corner tabulates its slowest
+       states, and only the fast_1p32V_m40C library gets ``when`` tables.
+     - ``char-screen-4.*``, ``char-screen-5.*``, ``char-tabulate-1.6`` to
+       ``1.9``; the per-corner choices of commit fd2a3d8 in the
+       characterisation guide
+   * - 35
+     - A fixed half period cannot hold the cold index. The 11.7 ns ramp of a
+       7 ns input transition is longer than the 2 ns half period of every
+       CMOS cell, and the S edge of ``evt_nsel_1`` settles 9.6 ns after such
+       a ramp with 40 fF.
+     - high
+     - Each half period is the input ramp, then a settling time with a fixed
+       part and a part per pF of load, per cell and corner.
+     - ``char-step-1.1``, ``char-step-1.2``, ``char-half-1.*``; the settled
+       check at every point of ``make lib``
+   * - 36
+     - A print step of 1% of the ramp, with no upper bound, is 117 ps at a
+       7 ns input. The rising Y of ``evt_nsel_1`` from S at 1 fF then comes
+       0.75% late and its 68 ps transition reads 128 ps against a 1 ps step.
+     - medium
+     - The step is 1% of the ramp, at least 5 ps and at most 10 ps.
+     - ``char-run-3.0`` (delays within 0.5%, transitions within 2% of a 1 ps
+       step at the two largest steps)
+   * - 37
+     - Settling times taken from the output alone leave the restored node of
+       ``evt_nsel_1`` a quarter of VDD low at the end of a window (0.5 ns at
+       typ_1p20V_25C). In a probe of this review the next rising delay came
+       out 12% short at typ_1p20V_25C and slow_1p08V_125C, and the falling
+       energy 1.47 times low.
+     - high
+     - A window ends at rest only when, one print step before its end, the
+       supply current is back at the static current and the input current at
+       zero, each within 5% of the window's mean current or 1 nA.
+       ``evt_nsel_1`` takes longer settling times.
+     - ``char-settle-1.*``, ``char-run-4.0`` (the short window fails, the
+       cell's own passes) and ``char-run-4.2`` (against 30 ns windows)
+   * - 38
+     - A hidden-state toggle moves no output, so no check proved that it had
+       come to rest. The A0 toggle of ``evt_nsel_1`` with S high read its
+       falling energy 1.38 times low in a probe of this review.
+     - medium
+     - The end currents of row 37 are checked on toggles too.
+     - ``char-settle-2.0``, ``char-run-4.1``
+   * - 39
+     - When the ``when`` tables of the fast library follow the cold screen's
+       gap alone, a state that is far enough ahead only at the fast corner
+       gets none. In a probe of this review the A0 to falling X of
+       ``sg13g2_mux2_1`` was 4.4% ahead in the cold screen and 5.1% and
+       5.8 ps ahead at fast_1p32V_m40C.
+     - medium
+     - At fast_1p32V_m40C the screen's fastest state is tabulated whenever it
+       differs from the slowest, and the gap is taken from those full
+       tables.
+     - ``char-tabulate-1.8``, ``char-tabulate-1.9``
+   * - 40
+     - A corner run with ``-netlist`` took the default screen file, made from
+       another netlist, without notice.
+     - low
+     - A screen records the md5 sum of its netlist, and a corner fails on
+       another.
+     - ``char-screen-5.7``, ``char-screen-5.8``
+   * - 41
+     - A fixed settling time under 0.1 ns would put the charge window of a
+       floating three-state output past its second edge.
+     - low
+     - The fixed part must be at least 0.2 ns.
+     - ``char-half-1.3`` (0.19 ns fails), ``char-half-1.7`` (0.2 ns passes)
+   * - 42
+     - A mux4 data input has 24 hidden states, so its hidden toggles alone
+       would cost 640 points a corner and pass the first release's time
+       budget.
+     - high
+     - Hidden states are screened once and those with alike energies share
+       one table.
+     - ``char-hidden-2.*``, ``char-hidden-3.*``, ``char-run-1.6``; the
+       projection in the characterisation guide
+   * - 43
+     - The kit netlists that ``make compare`` characterises
+       (``build/extracted/sg13g2_*.spice``) have no prerequisites, so they are
+       never extracted again.
+     - low
+     - None in this change. ``make compare`` is not part of CI, and the kit's
+       layouts do not change.
+     - none
