@@ -323,18 +323,28 @@ proc char::screen_arc {arc states} {
     foreach state $states {
         dict set screened $state [{*}$run_arc $state $corners [dict get $arc settle] [dict get $arc supply]]
     }
+    set delays [dict create]
+    set decisions [dict create]
+    foreach edge {rise fall} {
+        dict for {state figures} $screened {
+            dict set delays $edge $state [char::column $figures delay_$edge]
+        }
+        dict set decisions $edge [screen::decide [dict get $delays $edge]]
+    }
+    set decisions [screen::share_slowest $delays $decisions]
+
     set screen [dict create states $states]
     foreach edge {rise fall} {
-        set delays [dict create]
-        dict for {state figures} $screened {
-            dict set delays $state [char::column $figures delay_$edge]
-        }
-        set decision [screen::decide $delays]
+        set decision [dict get $decisions $edge]
         dict set screen $edge $decision
+        set shared ""
+        if {[dict exists $decision shared_ps]} {
+            set shared [format ", shared with the other edge %.4f ps short" [dict get $decision shared_ps]]
+        }
         dict with decision {
-            puts [format "  screen: %s to %s %s, %s output, slowest %s %.1f ps, fastest %s %.1f ps, gap %.1f ps %.1f%%, %s" \
+            puts [format "  screen: %s to %s %s, %s output, slowest %s %.1f ps%s, fastest %s %.1f ps, gap %.1f ps %.1f%%, %s" \
                 [dict get $arc pin] [dict get $arc output] [dict get $arc sense] $edge \
-                [logic::when $slowest] [expr {[dict get $means $slowest] * 1000.0}] \
+                [logic::when $slowest] [expr {[dict get $means $slowest] * 1000.0}] $shared \
                 [logic::when $fastest] [expr {[dict get $means $fastest] * 1000.0}] \
                 $gap_ps $gap_pct [expr {$split ? "when table" : "no when table"}]]
         }
@@ -375,10 +385,22 @@ proc char::screen_entry {screen arc states} {
     return $entry
 }
 
+# whether a screened gap comes within half of both split limits, so that the fastest state
+# may pass them at the hold corner
+proc char::near_split {decision} {
+    foreach key {gap_ps gap_pct} {
+        if {![dict exists $decision $key] || ![string is double -strict [dict get $decision $key]]} {
+            error "char: the screen decision has no $key"
+        }
+    }
+    return [expr {[dict get $decision gap_pct] >= $settings::split_pct / 2.0
+        && [dict get $decision gap_ps] >= $settings::split_ns * 1000.0 / 2.0}]
+}
+
 # tables of one arc and sense: the slowest side state of each output edge without when, as
 # the screen found it, and, where own_tables is 1, the screen's fastest state with its own
-# when if its full tables at this corner are far enough ahead; returns default, own, screen
-# and runs
+# when if the screen found it near the limits and its full tables at this corner pass them;
+# returns default, own, screen and runs
 proc char::tabulate {arc states screen own_tables} {
     set run_arc [list char::run_arc [dict get $arc run] [dict get $arc cell] [dict get $arc ports] \
         [dict get $arc corner] [dict get $arc netlist] [dict get $arc pin] [dict get $arc output] \
@@ -398,7 +420,7 @@ proc char::tabulate {arc states screen own_tables} {
         foreach edge {rise fall} {
             dict set chosen $edge [dict get $entry $edge slowest]
             set fastest [dict get $entry $edge fastest]
-            if {$own_tables && $fastest ne [dict get $chosen $edge]} {
+            if {$own_tables && $fastest ne [dict get $chosen $edge] && [char::near_split [dict get $entry $edge]]} {
                 dict set candidates $edge $fastest
             }
         }

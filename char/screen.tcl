@@ -152,3 +152,31 @@ proc screen::energies_agree {first second} {
     }
     return 1
 }
+
+# one state for both output edges where the slowest state of one edge is within tie_ns of the
+# slowest mean delay of the other edge. delays holds each edge's delays by state, decisions
+# each edge's decision from screen::decide. The fall edge takes the rising edge's state first.
+proc screen::share_slowest {delays decisions} {
+    if {[dict get $decisions rise slowest] eq [dict get $decisions fall slowest]} {
+        return $decisions
+    }
+    foreach {edge other} {fall rise rise fall} {
+        set decision [dict get $decisions $edge]
+        set means [dict get $decision means]
+        set candidate [dict get $decisions $other slowest]
+        set shortfall [expr {[dict get $means [dict get $decision slowest]] - [dict get $means $candidate]}]
+        if {$shortfall > $settings::tie_ns} {
+            continue
+        }
+        set fastest [dict get $decision fastest]
+        set gap [screen::gap [dict get $delays $edge $candidate] [dict get $delays $edge $fastest]]
+        dict set decision slowest $candidate
+        dict set decision gap_ps [dict get $gap ps]
+        dict set decision gap_pct [dict get $gap pct]
+        dict set decision split [expr {$fastest ne $candidate && [dict get $gap split]}]
+        dict set decision shared_ps [expr {$shortfall * 1000.0}]
+        dict set decisions $edge $decision
+        return $decisions
+    }
+    return $decisions
+}

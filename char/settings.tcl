@@ -48,6 +48,10 @@ namespace eval settings {
     variable split_pct 5.0
     variable split_ns  0.002
 
+    # the slowest state of one output edge also serves the other edge when it is within this
+    # many ns of that edge's slowest mean delay, so both edges take one full run
+    variable tie_ns 0.0001
+
     # hidden states of an input share one energy table when the screen finds their toggle
     # energies within this share of the larger one, or within this many pJ, at every
     # screened point
