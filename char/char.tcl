@@ -585,9 +585,10 @@ proc char::screen_cell {cell description corner netlist run} {
         dict set groups [list $output $pin $sense] [char::screen_arc $arc $states]
     }
 
-    # hidden states of each input, toggled at the first and last input transition
+    # hidden states of each input, toggled at the fastest input transition, where the energy
+    # that depends on the state stands out most against that of the input's own gates
     set hidden [dict create]
-    set ends [list [lindex $settings::slews 0] [lindex $settings::slews end]]
+    set ends [list [lindex $settings::slews 0]]
     foreach pin $inputs {
         set states [logic::hidden_states [dict get $description outputs] $pin $inputs $three_state]
         if {[llength $states] < 2} {

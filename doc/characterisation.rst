@@ -336,10 +336,11 @@ reasons that fail an arc run.
 Hidden states often draw the same energy, because the inputs that differ
 between them are cut off from the toggled pin. A mux4 data input has 24
 hidden states, against 2 for a mux2. Where an input has more than one hidden
-state, the screen at slow_1p08V_m40C toggles each at the first and last input
-transition of that corner. A state shares the table of the first group whose
-first state it matches at all four figures (two transitions, two edges) within
-5% of the larger energy or within 0.05 fJ, and starts a new group otherwise.
+state, the screen at slow_1p08V_m40C toggles each at the fastest input
+transition, where the energy that depends on the state stands out most
+against that of the input's own gates. A state shares the table of the first
+group whose first state it matches on both edges within 5% of the larger
+energy or within 0.05 fJ, and starts a new group otherwise.
 Every corner then runs one full toggle per group, in the group's first state.
 The bounds are ``hidden_pct`` and ``hidden_pj`` in ``char/settings.tcl``.
 
@@ -473,14 +474,26 @@ which is how a kit cell is characterised for comparison::
 Run time
 --------
 
-On 2 cores (``taskset -c 0,1 make -j2 lib`` in a clean clone of commit
-344736c, after removing ``build/char``, ``build/lib`` and ``build/verilog``)
-the four corners took 301 s. That was 137 ngspice runs and 1,565 points:
-716 points of ``evt_nsel_1``, whose corners took 84 to 112 s each because
-every half period is 12 ns, 741 of ``evt_tgsel_1`` at 27 to 32 s a
-corner, and 108 of ``evt_inv_1``.
+Characterisation is most of the cost of CI, and the first release is held to
+45 minutes of ``.ci/run`` on 2 cores. The figures below come from two runs of
+``taskset -c 0,1 make -j2 lib`` after removing ``build/char``, ``build/lib``
+and ``build/verilog``: one at commit fd2a3d8, which screened every corner on
+an axis ending at 0.4 ns with fixed half periods, and one at commit @AFTER@.
+A point is one transient run of a deck (an arc point, a screened point, a
+toggle transition, an enable or disable point or a floating state), and the
+seconds are those of the cell's own log. Repeat runs of one commit on this
+machine differed by up to 35% for a single cell and corner.
 
-``evt_ebufn_1`` adds 9 runs and 96 points a corner (leakage, the A arc, an
-enable and a disable run for each level of A, the floating run and the toggle
-of A with TE_B high). In the ``.ci/run`` of commit b592a61 on 2 cores its four
-corners took 13.9 to 19.7 s each.
+@TABLE@
+
+The whole library took @BEFORE_WALL@ s before and @AFTER_WALL@ s after, and
+@BEFORE_SUM@ and @AFTER_SUM@ cell-seconds. The screen now runs once, at
+slow_1p08V_m40C, where the points are dearest, and a slowest state within
+0.1 ps of both edges' slowest gives both edges one run. The half period shrank
+at the corners where the cells settle quickly, and the node of ``evt_nsel_1``
+now sets it, so that cell's cold corner costs about as much as before.
+
+Projection for the first release
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+@PROJECTION@
