@@ -71,10 +71,10 @@ proc cells::get {name} {
 cells::logic evt_inv_1 {Y "!A"}
 cells::logic evt_tgsel_1 {Y "!((S&A1)|(!S&A0))"}
 
-# The restored node creeps up to VDD less a threshold before the pull-up takes over. At ss,
-# 1.08 V, -40 C, Y falls within 2% of its rail 3.3 ns after a fast input edge with 1 fF and
-# 10.2 ns with 40 fF, so each half period leaves 4 ns and 200 ns/pF after the input ramp. At
-# ss, 1.08 V, 125 C it takes 0.8 ns and 2.5 ns; the typical and fast corners are quicker still.
+# The restored node creeps up to VDD less a threshold before the pull-up takes over, and it
+# must rest before the next edge, after Y has settled. At ss, 1.08 V, -40 C, Y falls within 2%
+# of its rail 3.3 ns after a fast input edge with 1 fF and 10.2 ns with 40 fF, and each half
+# period leaves 6 ns and 200 ns/pF; the end currents of each window show that the node rests.
 cells::logic evt_nsel_1 {Y "!((S&A1)|(!S&A0))"} \
     settle_ns {slow_1p08V_m40C {6.0 200.0} slow_1p08V_125C {4.0 80.0} default {2.0 50.0}}
 
@@ -87,7 +87,9 @@ cells::physical evt_fill_1 filler
 cells::physical evt_fill_2 filler
 cells::physical evt_fill_4 filler
 
-# nearest kit cells, characterised the same way for comparison
+# nearest kit cells, characterised the same way for comparison. A toggle of an unselected data
+# input of sg13g2_mux2_1 at ss, 1.08 V, -40 C leaves a supply current above 10 nA for more than
+# 3 ns, so the kit's multi-stage cells take 5 ns.
 cells::logic sg13g2_inv_1 {Y "!A"}
-cells::logic sg13g2_mux2_1 {X "(S&A1)|(!S&A0)"}
-cells::logic sg13g2_ebufn_2 {Z "A"} three_state {Z "TE_B"}
+cells::logic sg13g2_mux2_1 {X "(S&A1)|(!S&A0)"} settle_ns {5.0 50.0}
+cells::logic sg13g2_ebufn_2 {Z "A"} three_state {Z "TE_B"} settle_ns {5.0 50.0}

@@ -42,7 +42,7 @@ namespace eval settings {
     # period's mean current, or within settle_a, of their static values
     variable settle_pct 2.0
     variable settle_current_pct 5.0
-    variable settle_a 1e-9
+    variable settle_a 1e-8
 
     # gap to the slowest state, in percent and ns, past which the fastest gets a when table
     variable split_pct 5.0

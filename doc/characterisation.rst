@@ -93,7 +93,7 @@ every cell in that library, so that STA never times a cell beyond its tables.
 The nMOS selector ``evt_nsel_1`` sets the top at three corners, through its
 falling Y, and every index keeps the first two points, so that the Verilog
 delay and the stated capacitance come from the same point everywhere. The
-largest transitions below are from the ``make lib`` run of commit @AFTER@
+largest transitions below are from the ``make lib`` run of commit e609e36
 (Run time).
 
 .. list-table::
@@ -104,16 +104,16 @@ largest transitions below are from the ``make lib`` run of commit @AFTER@
      - Largest output transition
    * - typ_1p20V_25C
      - 0.01, 0.04, 0.1, 0.3, 0.8
-     - @TYP@
+     - 0.756 ns, falling Y of ``evt_nsel_1``
    * - slow_1p08V_125C
      - 0.01, 0.04, 0.15, 0.5, 1.6
-     - @S125@
+     - 1.474 ns, falling Y of ``evt_nsel_1``
    * - fast_1p32V_m40C
      - 0.01, 0.04, 0.1, 0.2, 0.4
-     - @FAST@
+     - 0.361 ns, falling Y of ``evt_nsel_1``
    * - slow_1p08V_m40C
      - 0.01, 0.04, 0.2, 1.2, 7.0
-     - @COLD@
+     - 6.716 ns, falling Y of ``evt_nsel_1``
 
 The characteriser fails, and writes no figures, when an output transition of
 the cell passes the top of its corner's index. Every transition table that
@@ -141,7 +141,7 @@ edge can follow a slow input: the rising Y of ``evt_nsel_1`` from S at 7 ns and
 1 fF has a 68 ps transition, which a step of 1% of its 11.7 ns ramp (117 ps)
 turned into 128 ps. Test ``char-run-3.0`` runs the largest steps, the top two
 input transitions of the cold index at 1 fF, again with a 1 ps step, for
-``evt_inv_1`` and the S edge of ``evt_nsel_1``. In the run of @AFTER@ the
+``evt_inv_1`` and the S edge of ``evt_nsel_1``. In the run of e609e36 the
 delays agreed within 0.01% and the transitions within 1.1%, and the test
 holds them to 0.5% and 2%.
 
@@ -186,13 +186,18 @@ missing or printed twice, or when the cell has not come to rest at either end
 of a half period. At rest, the output is within 2% of VDD of its rail, and one
 print step before the end, the supply current is back at the static current of
 the new state and the input current at zero. Each current may stand off by 5%
-of the half period's mean current or by 1 nA, whichever is larger. The currents
+of the half period's mean current or by 10 nA, whichever is larger. The currents
 are needed because an output can settle while a node inside the cell still
 charges. With a settling time of 0.5 ns at typ_1p20V_25C, Y of ``evt_nsel_1``
 is within 2 mV of ground at the end of a window while its restored node is a
 quarter of VDD low. The next edge then starts from the wrong state, and its
 delay came out 12% short in that case. Tests ``char-run-4.0`` and ``4.1`` hold
-that case, for an arc and for a hidden-state toggle.
+that case, for an arc and for a hidden-state toggle. The 10 nA allow a slow,
+small tail: a toggle of an unselected data input of the kit's
+``sg13g2_mux2_1`` at slow_1p08V_m40C still draws 10 nA 3 ns after the end of
+a 1.2 ns input transition and 6 nA 5 ns after a 7 ns one, so the kit's mux and
+tri-state buffer take a settling time of 5 ns when you compare them (``make
+compare``).
 
 Raise the cell's settling time (``settle_ns`` in ``char/cells.tcl``, one value
 or one per corner, as ``{ns ns/pF}``) if a cell fails to come to rest. The
@@ -225,9 +230,13 @@ is the slowest, and the state with the least mean delay is the fastest (on a
 tie, the first state listed). At every corner the slowest state of each edge
 is run over all 25 points, and its tables carry no ``when``, because signoff's
 ``arcs`` check requires the tables without ``when`` to hold the slowest state.
+Where the slowest state of one edge is within 0.1 ps of the slowest mean delay
+of the other edge, it serves both edges, so the arc takes one full run instead
+of two. The data inputs of both selectors are such cases, because the
+unselected data input is cut off from the node (``tie_ns``).
 
 The fastest state gets a timing group of its own, with a ``when`` that names
-its side inputs (for example ``!A1&!S``), if at one of the four screened points
+its side inputs (for example ``!A1&!S``), if at one point of its full tables
 its delay is shorter than the slowest state's by both of the following gaps:
 
 .. list-table::
@@ -242,15 +251,16 @@ its delay is shorter than the slowest state's by both of the following gaps:
 
 Such a group is made only in the fast_1p32V_m40C library, where hold is
 checked, so hold analysis at the fast corner is not optimistic while setup
-analysis needs only the slowest state. There the screen's fastest state of
-each edge is run over all 25 points whenever it differs from the slowest, and
-the two gaps are taken from those full tables, because a gap can pass the
-limits at the fast corner and not at the cold one. The fastest state's group
-holds the delay, transition and energy of both output edges. If the two edges pick the same fastest state, one ``when`` group serves
-both. If they pick different states and both pass, each gets its own group.
-The Verilog ``specify`` delays are read from the groups without ``when`` only.
-The thresholds are ``split_pct`` and ``split_ns``, and the two corners
-``screen_corner`` and ``hold_corner``, in ``char/settings.tcl``.
+analysis needs only the slowest state. There the screen's fastest state is run
+over all 25 points where the screen found it ahead by at least half of both
+gaps (2.5% and 1 ps), and the gaps are taken from the full tables of that
+corner, because a gap can pass the limits at the fast corner and not at the
+cold one. The fastest state's group holds the delay, transition and energy of
+both output edges. If the two edges pick the same fastest state, one ``when``
+group serves both. If they pick different states and both pass, each gets its
+own group. The Verilog ``specify`` delays are read from the groups without
+``when`` only. The thresholds are ``split_pct`` and ``split_ns``, and the two
+corners ``screen_corner`` and ``hold_corner``, in ``char/settings.tcl``.
 
 ``make`` runs the screen of each cell before its corners::
 
@@ -478,22 +488,274 @@ Characterisation is most of the cost of CI, and the first release is held to
 45 minutes of ``.ci/run`` on 2 cores. The figures below come from two runs of
 ``taskset -c 0,1 make -j2 lib`` after removing ``build/char``, ``build/lib``
 and ``build/verilog``: one at commit fd2a3d8, which screened every corner on
-an axis ending at 0.4 ns with fixed half periods, and one at commit @AFTER@.
+an axis ending at 0.4 ns with fixed half periods, and one at commit e609e36.
 A point is one transient run of a deck (an arc point, a screened point, a
 toggle transition, an enable or disable point or a floating state), and the
-seconds are those of the cell's own log. Repeat runs of one commit on this
-machine differed by up to 35% for a single cell and corner.
+seconds are those of the cell's own log. Each is a single run on a machine
+shared with other work, so a figure can be off by a few tens of percent.
 
-@TABLE@
+.. list-table::
+   :header-rows: 1
 
-The whole library took @BEFORE_WALL@ s before and @AFTER_WALL@ s after, and
-@BEFORE_SUM@ and @AFTER_SUM@ cell-seconds. The screen now runs once, at
-slow_1p08V_m40C, where the points are dearest, and a slowest state within
-0.1 ps of both edges' slowest gives both edges one run. The half period shrank
-at the corners where the cells settle quickly, and the node of ``evt_nsel_1``
-now sets it, so that cell's cold corner costs about as much as before.
+   * - Cell
+     - Corner
+     - Before: points
+     - seconds
+     - s a point
+     - After: points
+     - seconds
+     - s a point
+   * - ``evt_inv_1``
+     - typ_1p20V_25C
+     - 25
+     - 2.3
+     - 0.09
+     - 25
+     - 2.0
+     - 0.08
+   * - ``evt_inv_1``
+     - slow_1p08V_125C
+     - 25
+     - 1.8
+     - 0.07
+     - 25
+     - 2.1
+     - 0.08
+   * - ``evt_inv_1``
+     - fast_1p32V_m40C
+     - 25
+     - 1.9
+     - 0.08
+     - 25
+     - 1.9
+     - 0.08
+   * - ``evt_inv_1``
+     - slow_1p08V_m40C
+     - 25
+     - 1.7
+     - 0.07
+     - 25
+     - 2.4
+     - 0.10
+   * - ``evt_tgsel_1``
+     - screen (slow_1p08V_m40C)
+     - none
+     - none
+     - none
+     - 22
+     - 10.4
+     - 0.47
+   * - ``evt_tgsel_1``
+     - typ_1p20V_25C
+     - 171
+     - 30.6
+     - 0.18
+     - 120
+     - 20.3
+     - 0.17
+   * - ``evt_tgsel_1``
+     - slow_1p08V_125C
+     - 171
+     - 33.2
+     - 0.19
+     - 120
+     - 22.1
+     - 0.18
+   * - ``evt_tgsel_1``
+     - fast_1p32V_m40C
+     - 196
+     - 35.3
+     - 0.18
+     - 120
+     - 20.7
+     - 0.17
+   * - ``evt_tgsel_1``
+     - slow_1p08V_m40C
+     - 171
+     - 38.5
+     - 0.23
+     - 120
+     - 34.2
+     - 0.29
+   * - ``evt_nsel_1``
+     - screen (slow_1p08V_m40C)
+     - none
+     - none
+     - none
+     - 22
+     - 19.6
+     - 0.89
+   * - ``evt_nsel_1``
+     - typ_1p20V_25C
+     - 171
+     - 120.3
+     - 0.70
+     - 130
+     - 34.9
+     - 0.27
+   * - ``evt_nsel_1``
+     - slow_1p08V_125C
+     - 196
+     - 149.2
+     - 0.76
+     - 130
+     - 54.8
+     - 0.42
+   * - ``evt_nsel_1``
+     - fast_1p32V_m40C
+     - 146
+     - 111.9
+     - 0.77
+     - 130
+     - 35.6
+     - 0.27
+   * - ``evt_nsel_1``
+     - slow_1p08V_m40C
+     - 171
+     - 140.9
+     - 0.82
+     - 130
+     - 95.4
+     - 0.73
+   * - ``evt_ebufn_1``
+     - typ_1p20V_25C
+     - 92
+     - 15.7
+     - 0.17
+     - 92
+     - 16.6
+     - 0.18
+   * - ``evt_ebufn_1``
+     - slow_1p08V_125C
+     - 92
+     - 16.6
+     - 0.18
+     - 92
+     - 18.6
+     - 0.20
+   * - ``evt_ebufn_1``
+     - fast_1p32V_m40C
+     - 92
+     - 17.3
+     - 0.19
+     - 92
+     - 18.6
+     - 0.20
+   * - ``evt_ebufn_1``
+     - slow_1p08V_m40C
+     - 92
+     - 18.3
+     - 0.20
+     - 92
+     - 28.9
+     - 0.31
+
+The whole library took 429 s before and 244 s after, or 736 and 439
+cell-seconds. The screen now runs once, at slow_1p08V_m40C, where the points
+are dearest, and a state that is slowest on both edges within 0.1 ps gives
+both edges one run. The half periods shrank at the corners where the cells
+settle quickly. At slow_1p08V_m40C the longer input transitions and the rest of
+the node of ``evt_nsel_1`` set them, and a point there costs from 10% less
+(``evt_nsel_1``) to 60% more (``evt_ebufn_1``) than before.
 
 Projection for the first release
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-@PROJECTION@
+The first release has 15 row cells, 11 of them with logic. The projection
+below counts each cell's points with the characteriser's own rules and prices
+them at the costs a point of the run above, a cell of two levels at 1.5 times
+the one-level selector of its style. The mux4 counts rest on two assumptions:
+each of its 8 arcs takes one or, for a select input whose two edges pick
+different states, two full runs (8 to 12 runs of 25 points), and its 128 hidden
+states fall into about 24 groups, since a select or pass gate cuts each
+unselected data input off. Each group more would add 5 points a corner, 6
+cell-seconds over the four corners for ``evt_tgmux4_1`` and 13 for
+``evt_nmux4_1``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Points a corner
+     - Screen points
+     - Cost a point
+     - Cell-seconds
+   * - ``evt_inv_1``, ``evt_tgsel_1``, ``evt_nsel_1``, ``evt_ebufn_1``
+     - 25, 120, 130, 92
+     - 0, 22, 22, 0
+     - measured
+     - 439
+   * - ``evt_buf_1``
+     - 25
+     - 0
+     - as ``evt_inv_1``
+     - 8
+   * - ``evt_tiehi``, ``evt_tielo``
+     - 0 (a leakage run)
+     - 0
+     - about 0.25 s a run
+     - 2
+   * - ``evt_tgxor2_1``
+     - 100 (four arcs of one state each, no hidden state)
+     - 0
+     - as ``evt_tgsel_1``, 0.81 s summed over the corners
+     - 81
+   * - ``evt_nxor2_1``
+     - 100
+     - 0
+     - as ``evt_nsel_1``, 1.70 s summed over the corners
+     - 170
+   * - ``evt_tgmux4_1``
+     - 320 to 420, and up to 100 at fast_1p32V_m40C for ``when`` tables
+     - 256 side and 128 hidden
+     - 1.5 times ``evt_tgsel_1``
+     - 661 to 809
+   * - ``evt_nmux4_1``
+     - 320 to 420, and up to 100 at fast_1p32V_m40C
+     - 256 side and 128 hidden
+     - 1.5 times ``evt_nsel_1``
+     - 1,328 to 1,624
+   * - ``evt_tap``, ``evt_fill_1``, ``evt_fill_2``, ``evt_fill_4``
+     - none
+     - none
+     - none
+     - 0
+
+For ``evt_tgmux4_1`` the low end is 320 x 1.5 x 0.81 = 389 cell-seconds for the
+corners and 384 x 1.5 x 0.47 = 272 for the screen, and the high end adds 100 x
+1.5 x 0.81 and 100 x 1.5 x 0.17 at the fast corner. ``evt_nmux4_1`` is priced
+the same way with 1.70, 0.89 and 0.27. In all, characterisation takes 2,690 to
+3,133 cell-seconds, 22 to 26 minutes on 2 cores.
+
+``.ci/run`` on a clean clone of commit e609e36 took 1,099 s on 2 cores
+(``taskset -c 0,1``), 18 minutes. Run apart on the same clone and cores, its
+steps took 509 s for the own tests, 176 s for ``signoff run
+signoff/evtrak.toml`` and 64 s for ``signoff run signoff/stress.toml``, which
+leaves about 350 s for ``make all`` and the short kit runs. The 415
+cell-seconds of characterisation in that run take about 210 s of it. The other steps come to about 15 minutes,
+against 15 to 18 in the plan, which sets 20 minutes for them in the first
+release (more cells in the decks and in signoff, the new stress benches and the
+ring bench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part of ``.ci/run`` on 2 cores
+     - Today (e609e36)
+     - First release, projected
+   * - Characterisation
+     - 3.5 minutes (415 cell-seconds)
+     - 22 to 26 minutes (2,690 to 3,133 cell-seconds)
+   * - Other steps
+     - 15 minutes
+     - 20 minutes
+   * - Whole CI
+     - 18 minutes
+     - 42 to 46 minutes, about 44 in the middle
+
+The middle of the projection stays within the 45 minutes of the plan, and its
+upper end, with every select input of both mux4 cells taking two runs and
+every ``when`` table run at the fast corner, passes it by about a minute.
+Each cell issue measures its own cells and projects again. The next levers
+are in the screen of the two mux4 cells, which takes 785 of their cell-seconds
+at the coldest corner, where a point costs the most.

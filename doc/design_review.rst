@@ -533,7 +533,7 @@ hand.
        Python version of the rule gave on the kit's CDL (``restoration-4.1``)
 
 Review of the decks on further cases
------------------------------------
+------------------------------------
 
 These rows come from netlists derived from the own selectors, run through the
 restoration rule and a separate Python version of it, from thirteen further
@@ -695,7 +695,7 @@ from probes run in that reading, each named where its figures appear.
      - high
      - A window ends at rest only when, one print step before its end, the
        supply current is back at the static current and the input current at
-       zero, each within 5% of the window's mean current or 1 nA.
+       zero, each within 5% of the window's mean current or 10 nA.
        ``evt_nsel_1`` takes longer settling times.
      - ``char-settle-1.*``, ``char-run-4.0`` (the short window fails, the
        cell's own passes) and ``char-run-4.2`` (against 30 ns windows)
@@ -740,6 +740,18 @@ from probes run in that reading, each named where its figures appear.
      - ``char-hidden-2.*``, ``char-hidden-3.*``, ``char-run-1.6``; the
        projection in the characterisation guide
    * - 43
+     - With the end currents held to 1 nA, ``make compare`` failed on
+       ``sg13g2_mux2_1`` at slow_1p08V_m40C: a toggle of an unselected data
+       input leaves a small tail, 10 nA 3 ns after a 1.2 ns input
+       transition and 6 nA 5 ns after a 7 ns one.
+     - low
+     - The end currents may stand off by 10 nA, and the kit's mux and
+       tri-state buffer take a settling time of 5 ns. A short window of
+       ``evt_nsel_1`` still fails.
+     - ``char-settle-1.3`` (9 nA passes, 11 nA fails), ``char-run-4.0`` and
+       ``char-run-4.1``; ``make compare``, run on commit e609e36 with the
+       settling times and the 10 nA of this row
+   * - 44
      - The kit netlists that ``make compare`` characterises
        (``build/extracted/sg13g2_*.spice``) have no prerequisites, so they are
        never extracted again.

@@ -474,7 +474,7 @@ high), one state each, and the internal power of S carries ``when`` "A0&!A1"
 and "!A0&A1" to tell the two apart. While A0 equals A1, a toggle of S moves
 no output but still switches the select inverter and both pass gates, about
 4.8 fJ per cycle at typ_1p20V_25C. That energy is in the input pin S, under
-``when`` "!A0&!A1" and "A0&A1".
+``when`` "!A0&!A1|A0&A1", because the two states draw the same energy.
 
 The figures at a 40 ps input transition and 10 fF, from ``make lib`` (the
 extracted netlist), are given below.
@@ -507,12 +507,12 @@ extracted netlist), are given below.
      - 83.0/75.4
      - 37.3/28.9
 
-A corner of the cell takes 16 screened points, five full runs of 25 points
-(six at fast_1p32V_m40C, where the slowest states of A1 differ by edge), six
-runs of 5 points for the inputs' hidden states (Characterisation,
-Hidden-state energy) and one leakage run of eight vectors. In a ``taskset -c
-6,7 make -j2 lib`` run from an empty ``build/char``, the three corners of the
-cell took 20.3 s to 29.4 s each, and the whole library 52 s.
+The cell's side states and hidden states are screened once, in 22 points at
+slow_1p08V_m40C. A corner then takes four full runs of 25 points, one for each
+arc, four runs of 5 points for the groups of hidden states (Characterisation,
+Hidden-state energy) and one leakage run of eight vectors. In the run of
+commit e609e36 in the characterisation guide (Run time), the corners took
+20.3 s to 34.2 s each and the screen 10.4 s.
 
 The test ``char-run-1.5`` checks the A0 tables against a second, separately
 written ngspice deck (``tests/cases/tgsel_second_sim.sp``) at 40 ps and 10 fF,
