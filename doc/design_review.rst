@@ -631,9 +631,10 @@ with the abutment bugs that were reported against earlier versions of the kit.
 Review of the characterisation plan
 -----------------------------------
 
-Rows 33 and 34 are rows 30 and 29 of the shared design review, built here. The
-other rows come from reading the changed characteriser for failing cases and
-from probes run in that reading, each named where its figures appear.
+Rows 33 and 34 are rows 30 and 29 of the Design review of the library plan,
+built here. The other rows come from reading the changed characteriser for
+failing cases and from probes run in that reading, each named where its
+figures appear.
 
 .. list-table::
    :header-rows: 1
