@@ -141,9 +141,9 @@ edge can follow a slow input: the rising Y of ``evt_nsel_1`` from S at 7 ns and
 1 fF has a 68 ps transition, which a step of 1% of its 11.7 ns ramp (117 ps)
 turned into 128 ps. Test ``char-run-3.0`` runs the largest steps, the top two
 input transitions of the cold index at 1 fF, again with a 1 ps step, for
-``evt_inv_1`` and the S edge of ``evt_nsel_1``. In the run of e609e36 the
-delays agreed within 0.01% and the transitions within 1.1%, and the test
-holds them to 0.5% and 2%.
+``evt_inv_1`` and the S edge of ``evt_nsel_1``. In the ``.ci/run`` of commit
+70f8925 the delays agreed within 0.03% and the transitions within 1.1%, and
+the test holds them to 0.5% and 2%.
 
 What is measured
 ----------------
@@ -188,10 +188,10 @@ print step before the end, the supply current is back at the static current of
 the new state and the input current at zero. Each current may stand off by 5%
 of the half period's mean current or by 10 nA, whichever is larger. The currents
 are needed because an output can settle while a node inside the cell still
-charges. With a settling time of 0.5 ns at typ_1p20V_25C, Y of ``evt_nsel_1``
-is within 2 mV of ground at the end of a window while its restored node is a
-quarter of VDD low. The next edge then starts from the wrong state, and its
-delay came out 12% short in that case. Tests ``char-run-4.0`` and ``4.1`` hold
+charges. In a probe of the design review (row 37), with a settling time of
+0.5 ns at typ_1p20V_25C, Y of ``evt_nsel_1`` was within 2 mV of ground at the
+end of a window while its restored node was a quarter of VDD low. The next
+edge then started from the wrong state, and its delay came out 12% short. Tests ``char-run-4.0`` and ``4.1`` hold
 that case, for an arc and for a hidden-state toggle. The 10 nA allow a slow,
 small tail: a toggle of an unselected data input of the kit's
 ``sg13g2_mux2_1`` at slow_1p08V_m40C still draws 10 nA 3 ns after the end of
@@ -208,7 +208,8 @@ output, 1.8 times the 1.38 ns that it needs with 40 fF at slow_1p08V_m40C.
 Y falls within 2% of its rail 3.3 ns after a fast input edge with 1 fF and
 10.2 ns with 40 fF, and its node needs longer. Test ``char-run-4.2`` compares
 these settling times at the fastest input, with 1 fF and 40 fF, against
-windows of 30 ns. The delays agreed within 0.1 ps and the energies within 0.4%.
+windows of 30 ns. In the ``.ci/run`` of commit 70f8925 the delays agreed within
+0.1 ps and the energies within 0.4%.
 The fixed part must be at least 0.2 ns, so that the charge window of a floating
 three-state output fits. Each run goes one print step past the end of its
 second half period, so that the output level at that end is read inside the
