@@ -664,8 +664,8 @@ Projection for the first release
 
 The first release has 15 row cells, 11 of them with logic. The projection
 below counts each cell's points with the characteriser's own rules and prices
-them at the costs a point of the run above, a cell of two levels at 1.5 times
-the one-level selector of its style. The mux4 counts rest on two assumptions:
+them at the costs a point of the run of e609e36 above, a cell of two levels at
+1.5 times the one-level selector of its style. The mux4 counts rest on two assumptions:
 each of its 8 arcs takes one or, for a select input whose two edges pick
 different states, two full runs (8 to 12 runs of 25 points), and its 128 hidden
 states fall into about 24 groups, since a select or pass gate cuts each
@@ -729,14 +729,15 @@ the same way with 1.70, 0.89 and 0.27. In all, characterisation takes 2,690 to
 3,133 cell-seconds, 22 to 26 minutes on 2 cores.
 
 ``.ci/run`` on a clean clone of commit e609e36 took 1,099 s on 2 cores
-(``taskset -c 0,1``), 18 minutes. Run apart on the same clone and cores, its
-steps took 509 s for the own tests, 176 s for ``signoff run
-signoff/evtrak.toml`` and 64 s for ``signoff run signoff/stress.toml``, which
-leaves about 350 s for ``make all`` and the short kit runs. The 415
-cell-seconds of characterisation in that run take about 210 s of it. The other steps come to about 15 minutes,
-against 15 to 18 in the plan, which sets 20 minutes for them in the first
-release (more cells in the decks and in signoff, the new stress benches and the
-ring bench).
+(``taskset -c 0,1``), 18 minutes, and on one of commit 70f8925, with the same
+code for the own cells, 907 s. Run apart on the clone of e609e36 and the same
+cores, the steps of the first took 509 s for the own tests, 176 s for
+``signoff run signoff/evtrak.toml`` and 64 s for ``signoff run
+signoff/stress.toml``, which leaves about 350 s for ``make all`` and the short
+kit runs. The 415 cell-seconds of characterisation in that run take about
+210 s of it. The other steps come to about 15 minutes, against 15 to 18 in the
+plan, which sets 20 minutes for them in the first release (more cells in the
+decks and in signoff, the new stress benches and the ring bench).
 
 .. list-table::
    :header-rows: 1
