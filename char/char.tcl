@@ -881,7 +881,11 @@ proc char::main {argv} {
             set result [dict merge $result [char::logic_cell $cell $description $corner \
                 [dict get $options -netlist] [dict get $options -run] $screen]]
             set largest [char::check_slews $cell $corner_name $result]
-            puts [format "char: largest output transition %g ns, index top %g ns" $largest [lindex $settings::slews end]]
+            if {$largest eq ""} {
+                puts "char: no output transition, index top [lindex $settings::slews end] ns"
+            } else {
+                puts [format "char: largest output transition %g ns, index top %g ns" $largest [lindex $settings::slews end]]
+            }
         }
         set what "done"
     }
