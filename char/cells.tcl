@@ -53,12 +53,6 @@ proc cells::settle {description corner} {
     return [list $base $per_pf]
 }
 
-# a cell's whole half period at a corner, input transition and load, in ns
-proc cells::half_period {description corner slew load} {
-    lassign [cells::settle $description $corner] base per_pf
-    return [expr {[settings::ramp $slew] + $base + $per_pf * $load}]
-}
-
 proc cells::get {name} {
     variable table
     if {![dict exists $table $name]} {

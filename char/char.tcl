@@ -309,12 +309,17 @@ proc char::edge_tables {figures edges} {
     return $result
 }
 
+# command prefix that runs one arc and sense, given a state, points, settling time and supply
+proc char::arc_runner {arc} {
+    return [list char::run_arc [dict get $arc run] [dict get $arc cell] [dict get $arc ports] \
+        [dict get $arc corner] [dict get $arc netlist] [dict get $arc pin] [dict get $arc output] \
+        [dict get $arc sense]]
+}
+
 # screen the side states of one arc and sense at the four corner points of the table;
 # returns the states and each output edge's decision
 proc char::screen_arc {arc states} {
-    set run_arc [list char::run_arc [dict get $arc run] [dict get $arc cell] [dict get $arc ports] \
-        [dict get $arc corner] [dict get $arc netlist] [dict get $arc pin] [dict get $arc output] \
-        [dict get $arc sense]]
+    set run_arc [char::arc_runner $arc]
     if {[llength $states] < 2} {
         error "char: [dict get $arc pin] to [dict get $arc output] has [llength $states] side states, nothing to screen"
     }
@@ -402,9 +407,7 @@ proc char::near_split {decision} {
 # when if the screen found it near the limits and its full tables at this corner pass them;
 # returns default, own, screen and runs
 proc char::tabulate {arc states screen own_tables} {
-    set run_arc [list char::run_arc [dict get $arc run] [dict get $arc cell] [dict get $arc ports] \
-        [dict get $arc corner] [dict get $arc netlist] [dict get $arc pin] [dict get $arc output] \
-        [dict get $arc sense]]
+    set run_arc [char::arc_runner $arc]
     set settle [dict get $arc settle]
     set supply [dict get $arc supply]
     if {![llength $states]} {
@@ -570,16 +573,30 @@ proc char::arc_groups {cell description inputs three_state} {
 proc char::screen_cell {cell description corner netlist run} {
     lassign [char::cell_pins $cell $description $netlist] ports inputs three_state
     set settle [cells::settle $description [dict get $corner name]]
-    set groups [dict create]
-    set supply {}
+
+    # arcs and inputs with more than one state to choose from
+    set arcs {}
     foreach group [char::arc_groups $cell $description $inputs $three_state] {
+        if {[llength [lindex $group 3]] > 1} {
+            lappend arcs $group
+        }
+    }
+    set toggled [dict create]
+    foreach pin $inputs {
+        set states [logic::hidden_states [dict get $description outputs] $pin $inputs $three_state]
+        if {[llength $states] > 1} {
+            dict set toggled $pin $states
+        }
+    }
+    set groups [dict create]
+    set hidden [dict create]
+    if {![llength $arcs] && ![dict size $toggled]} {
+        return [dict create corner [dict get $corner name] groups $groups hidden $hidden]
+    }
+    lassign [char::leakage_run $cell $ports $corner $netlist $inputs $run] - supply
+
+    foreach group $arcs {
         lassign $group output pin sense states
-        if {[llength $states] < 2} {
-            continue
-        }
-        if {$supply eq ""} {
-            lassign [char::leakage_run $cell $ports $corner $netlist $inputs $run] - supply
-        }
         set arc [dict create cell $cell ports $ports corner $corner netlist $netlist \
             pin $pin output $output sense $sense settle $settle supply $supply run $run]
         dict set groups [list $output $pin $sense] [char::screen_arc $arc $states]
@@ -587,20 +604,12 @@ proc char::screen_cell {cell description corner netlist run} {
 
     # hidden states of each input, toggled at the fastest input transition, where the energy
     # that depends on the state stands out most against that of the input's own gates
-    set hidden [dict create]
-    set ends [list [lindex $settings::slews 0]]
-    foreach pin $inputs {
-        set states [logic::hidden_states [dict get $description outputs] $pin $inputs $three_state]
-        if {[llength $states] < 2} {
-            continue
-        }
-        if {$supply eq ""} {
-            lassign [char::leakage_run $cell $ports $corner $netlist $inputs $run] - supply
-        }
+    set fastest [list [lindex $settings::slews 0]]
+    dict for {pin states} $toggled {
         set energies [dict create]
         foreach state $states {
             set figures [char::run_toggle $run $cell $ports $corner $netlist $pin \
-                [dict get $description outputs] $state $settle $supply $three_state $ends]
+                [dict get $description outputs] $state $settle $supply $three_state $fastest]
             dict set energies $state [concat [char::column $figures energy_rise] [char::column $figures energy_fall]]
         }
         set shared [screen::hidden_groups $energies]

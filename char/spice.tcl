@@ -54,12 +54,18 @@ proc spice::instance {cell ports} {
 # window's end stays inside the run, and the print step. Each half period is the input ramp and
 # then the cell's settling time, settle, given as {ns ns/pF} for a time that grows with the load.
 proc spice::windows {settle slew load} {
-    lassign $settle base per_pf
     set step [settings::step $slew]
     set t1 $settings::lead_ns
-    set t2 [expr {$t1 + $base + $per_pf * $load + [settings::ramp $slew]}]
+    set t2 [expr {$t1 + [spice::half_period $settle $slew $load]}]
     set t3 [expr {2 * $t2 - $t1}]
     return [list $t1 $t2 $t3 [expr {$t3 + $step}] $step]
+}
+
+# a half period at an input transition and load, in ns: the input ramp, then the settling
+# time {ns ns/pF}
+proc spice::half_period {settle slew load} {
+    lassign $settle base per_pf
+    return [expr {[settings::ramp $slew] + $base + $per_pf * $load}]
 }
 
 # source of an input that leaves one level at the first edge and returns at the second,

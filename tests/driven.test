@@ -103,7 +103,7 @@ test driven-2.1 {with ideal data sources the bench gives the cold select tables 
     set corner [corners::find [file join $root signoff evtrak.toml] slow_1p08V_m40C]
     set deck [driven::select_deck evt_nsel_1 [file join $root build extracted evt_nsel_1.spice] \
         evt_inv_1 [file join $root build extracted evt_inv_1.spice] $corner 0.04 0.01 \
-        [cells::half_period [cells::get evt_nsel_1] slow_1p08V_m40C 0.04 0.01]]
+        [spice::half_period [cells::settle [cells::get evt_nsel_1] slow_1p08V_m40C] 0.04 0.01]]
     set delays [driven::delays [spice::run [file join $driven_work nsel_cold] $deck]]
     set out [open [file join $driven_work nsel_cold.dict] w]
     puts $out $delays
