@@ -452,6 +452,13 @@ that failed.
        gives the driven figures.
      - test ``driven-2.1`` and the listed miss ``miss-driven-1.1``, which
        fails
+   * - N4
+     - STA times a cell driving a falling A0 or A1 of ``evt_nsel_1`` late,
+       because the pin's fall capacitance counts charge the driver sees little
+       of before its output crosses 50%.
+     - low
+     - The selector guide says so. The tables stay.
+     - none
 
 Review of the deck plan
 -----------------------

@@ -586,10 +586,17 @@ Driven data inputs
 The characteriser drives every input with an ideal ramp and holds the other
 inputs at ideal sources, as signoff's ``arcs`` check simulates them. A pass
 cell's data inputs are driven by other cells, and its node is charged through
-the driving cell. For the data arcs STA covers this well enough, because the
-driver's own arc sees the larger pin capacitance of A0: a design review ran
-``evt_inv_1`` into A0 with 10 fF on Y and found the STA sum within 2.7% of the
-simulated chain at typ_1p20V_25C and slow_1p08V_125C.
+the driving cell. For the data arcs of ``evt_tgsel_1`` STA covers this well
+enough, because the driver's own arc sees the larger pin capacitance of A0: a
+design review ran ``evt_inv_1`` into A0 with 10 fF on Y and found the STA sum
+within 2.7% of the simulated chain at typ_1p20V_25C and slow_1p08V_125C.
+
+This does not hold for the data inputs of ``evt_nsel_1``. Their fall
+capacitance (Characterisation, What is measured) counts the pull-up's current
+and the node's charge, which the driving cell sees little of before its output
+crosses 50%. STA therefore times a cell that drives a falling A0 or A1 of
+``evt_nsel_1``, and every path through that cell, later than the transistors
+do. That is pessimistic for setup and optimistic for hold.
 
 The select arcs are different. When S switches, the newly selected input's
 driver charges the node through its pass gate, while for one select-inverter
@@ -1026,6 +1033,9 @@ chain of ``evt_inv_1``, ``evt_nsel_1`` and ``evt_inv_1`` with OpenSTA at both
 slow corners and finds no pin over its ``max_transition``. A design review had
 found the STA arrival of an ``evt_inv_1`` behind the cell 35% above ngspice at
 slow_1p08V_m40C while the index ended at 0.4 ns.
+
+Driven data inputs explains why STA times a cell that drives a falling A0 or
+A1 of this selector later than the transistors do.
 
 The select arcs are taken with ideal sources on A0 and A1, as for
 ``evt_tgsel_1`` (Driven data inputs). With an ``evt_inv_1`` on each data input,
